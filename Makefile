@@ -1,0 +1,48 @@
+# suiva-sar
+
+PYTHON ?= python3
+CONFIG := signoff/suiva_sar.toml
+CORNER ?= tt
+
+.PHONY: all rtl cdac trim-table convert test check signoff crossings clean
+
+all: rtl
+
+# logic image for d_cosim
+rtl: build/rtl/sar_logic.vvp
+
+build/rtl/sar_logic.vvp: rtl/sar_logic.sv rtl/trim_table.svh
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ -I rtl rtl/sar_logic.sv
+
+# generated netlists and tables
+cdac:
+	$(PYTHON) tools/gen_cdac.py
+
+trim-table:
+	$(PYTHON) tools/gen_trim_table.py
+
+# transistor converter on the eight DC inputs
+convert: rtl
+	signoff sim $(CONFIG) dc_codes --corner $(CORNER)
+
+# unit tests, then the whole sign-off
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+check: test signoff
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+# block benches at the crossings of the specification's ranges
+crossings: rtl
+	signoff sim $(CONFIG) sampling --corner ss_cold --at vdd=1.32
+	signoff sim $(CONFIG) sampling --corner ff_hot --at vdd=1.08
+	signoff sim $(CONFIG) noise --corner ss_cold --at vdd=1.32
+	signoff sim $(CONFIG) noise --corner ff_hot --at vdd=1.08
+	signoff sim $(CONFIG) energy --corner ss_cold --at vdd=1.32
+	signoff sim $(CONFIG) energy --corner ff_hot --at vdd=1.08
+
+clean:
+	rm -rf build

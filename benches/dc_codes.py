@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+"""DC code bench"""
+
+import csv
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from suiva_sar import spice  # noqa: E402
+from suiva_sar.weights import ideal_code  # noqa: E402
+
+ROOT = spice.ROOT
+CASES = ROOT / "tests" / "cases" / "dc_inputs.csv"
+RESULT_AT = 23.4e-6
+STOP = 23.6e-6
+WORKERS = 4
+
+
+def read_inputs(path=CASES):
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise SystemExit(f"{path} holds no inputs")
+    inputs = []
+    for row in rows:
+        vid = float(row["vid_mv"]) * 1e-3
+        expected = int(row["ideal_code"])
+        if ideal_code(vid) != expected:
+            raise SystemExit(f"{path}: {row['vid_mv']} mV is code {ideal_code(vid)}, not {expected}")
+        inputs.append((vid, expected))
+    return inputs
+
+
+def converter_deck(header, netlist, cosim_path, vid, trim_code):
+    bits = " ".join(f"t{bit}={(trim_code >> bit) & 1}" for bit in range(5))
+    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    measures = "\n".join(f".meas tran bit{bit} find v(d{bit}) at={RESULT_AT}" for bit in range(10))
+    return f"""* converter at {vid * 1e3:.1f} mV
+.include {header}
+.include {netlist}
+.include {stdcells}
+{spice.project_file("spice/sar_logic_io.sp", cosim_path)}
+.include {ROOT}/spice/suiva_sar.sp
+.param vid={vid} {bits}
+.include {ROOT}/benches/converter_frame.inc
+.tran 5n {STOP} uic
+{measures}
+.control
+set num_threads=1
+.endc
+.end
+"""
+
+
+def convert(header, netlist, folder, index, vid, trim_code, vdd):
+    run_folder = folder / f"input{index}"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    cosim_path = spice.link_cosim(run_folder)
+    figures = spice.run(converter_deck(header, netlist, cosim_path, vid, trim_code), run_folder, "converter")
+    bits = []
+    for bit in range(10):
+        level = figures.get(f"bit{bit}")
+        if level is None:
+            raise spice.SimulationError(f"{run_folder}: output D{bit} was not measured")
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise spice.SimulationError(f"{run_folder}: output D{bit} sits at {level:.3f} V, neither 0 nor 1")
+        bits.append(int(level > vdd / 2))
+    return sum(bit << index for index, bit in enumerate(bits))
+
+
+def main():
+    header, netlist, folder = spice.signoff_environment()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    inputs = read_inputs()
+
+    # search the trim code on the comparator alone
+    from suiva_sar.comparator import tester_trim_code
+    trim_code = tester_trim_code(header, netlist, folder / "trim")
+    print(f"trim search at {os.environ.get('SIGNOFF_CORNER', '?')}: code {trim_code}", flush=True)
+
+    # convert the eight inputs
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = [pool.submit(convert, header, netlist, folder, index, vid, trim_code, vdd)
+                for index, (vid, _) in enumerate(inputs)]
+        codes = [job.result() for job in jobs]
+
+    # report each input and the worst error
+    print(f"{'input mV':>10} {'ideal':>6} {'code':>6} {'error':>6}")
+    errors = []
+    for (vid, expected), code in zip(inputs, codes):
+        errors.append(code - expected)
+        print(f"{vid * 1e3:10.1f} {expected:6d} {code:6d} {code - expected:+6d}")
+    for index, (code, error) in enumerate(zip(codes, errors)):
+        print(f"code_{index} = {code}")
+        print(f"error_{index}_lsb = {error}")
+    print(f"trim_code = {trim_code}")
+    print(f"max_error_lsb = {max(abs(error) for error in errors)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spice.SimulationError as error:
+        sys.exit(f"simulation failed: {error}")

@@ -1,0 +1,21 @@
+* converter supply power
+
+* Two frames at +100.6 mV with the trim at its middle code; the second frame
+* (r0 at 22.5 us) is averaged, so start-up charge is left out.
+.param vid=0.1006 t0=0 t1=0 t2=0 t3=0 t4=1
+.include ../spice/sar_logic_io.sp
+.include ../spice/suiva_sar.sp
+.include converter_frame.inc
+
+.tran 5n 42.6u uic
+.meas tran i_vdda avg i(vvdda) from=22.5u to=42.5u
+.meas tran i_vref avg i(vvref) from=22.5u to=42.5u
+.meas tran i_vddd avg i(vvddd) from=22.5u to=42.5u
+.meas tran analog_uw param='-(i_vdda*vdd + i_vref*vref)*1e6'
+.meas tran vdda_uw param='-i_vdda*vdd*1e6'
+.meas tran vref_uw param='-i_vref*vref*1e6'
+.meas tran digital_uw param='-i_vddd*vdd*1e6'
+
+.control
+set num_threads=1
+.endc

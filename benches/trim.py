@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""Comparator trim search and residual offset"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from suiva_sar import comparator, trim  # noqa: E402
+
+VOTES = 7
+RESOLUTION = 0.02e-3
+NARROW = 12e-3
+WIDE = 90e-3
+
+TIMESTEP = "2n"
+MAX_STEP = "5n"
+
+
+def bench_circuit(header, netlist, vdd):
+    """Comparator on its array loads, clocked and trimmed through stdcell buffers."""
+    sources = "\n".join(f"VT{bit} t{bit} 0 0\nXBT{bit} tw{bit} t{bit} vddd 0 sg13g2_buf_1"
+                        for bit in range(trim.ARRAY_BITS))
+    words = " ".join(f"tw{bit}" for bit in range(trim.ARRAY_BITS))
+    return f"""* comparator trim bench
+.include "{header}"
+.include "{comparator.STDCELL_SPICE}"
+.include "{netlist}"
+
+* supplies
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vdd}
+
+* clock, mode and word through stdcell buffers
+VCK ck 0 pulse(0 {vdd} {comparator.INPUT_SETTLE} 1n 1n {comparator.EVALUATE - 1e-9} {comparator.PERIOD})
+XBC clkc ck vddd 0 sg13g2_buf_1
+VMD md 0 {vdd}
+XBM mode md vddd 0 sg13g2_buf_1
+{sources}
+
+* inputs through 10 kohm onto the array capacitance
+VIP sp 0 pulse(0 0 10n 5n 5n 1 2)
+VIN sn 0 pulse(0 0 10n 5n 5n 1 2)
+RSP sp inp 10k
+RSN sn inn 10k
+CAP inp 0 7.7p
+CAN inn 0 7.7p
+
+XDUT inp inn clkc mode {words} outp outn vdda 0 comparator
+XLOAD load outp vddd 0 sg13g2_inv_1
+"""
+
+
+def point_commands(vdd, code, vid, vcm, mode):
+    """Control lines that set one bench state."""
+    lines = [f"alter @vip[pulse] = [ {vcm:.9g} {vcm + vid / 2:.9g} 10n 5n 5n 1 2 ]",
+             f"alter @vin[pulse] = [ {vcm:.9g} {vcm - vid / 2:.9g} 10n 5n 5n 1 2 ]",
+             f"alter @vmd[dc] = {vdd if mode == 'ha' else 0}"]
+    lines += [f"alter @vt{bit}[dc] = {vdd * level}" for bit, level in enumerate(comparator.word_bits(code))]
+    return lines
+
+
+def read_time(cycle):
+    return comparator.INPUT_SETTLE + cycle * comparator.PERIOD + comparator.EVALUATE - comparator.READ_BEFORE_RESET
+
+
+class Bench:
+    """ngspice runs of one mismatch sample at one corner."""
+
+    def __init__(self):
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.circuit = bench_circuit(self.header, self.netlist, self.vdd)
+        self.runs = 0
+
+    def simulate(self, control, names):
+        self.runs += 1
+        deck = f"{self.circuit}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n"
+        log = comparator.run_ngspice(deck, self.folder, f"trim{self.runs:02d}")
+        return comparator.parse_figures(log, names)
+
+    def votes(self, code, votes):
+        """Raw decisions of consecutive evaluations at zero input, trim common mode, HA."""
+        control = point_commands(self.vdd, code, 0.0, comparator.TRIM_CM, "ha")
+        control.append(f"tran {TIMESTEP} {read_time(votes - 1) + 20e-9:.9g} 0 {MAX_STEP}")
+        names = [f"vote{cycle}" for cycle in range(votes)]
+        control += [f"meas tran {name} find v(outp) at={read_time(cycle):.9g}" for cycle, name in enumerate(names)]
+        figures = self.simulate("\n".join(control), names)
+        bits = [comparator.decision_bit(figures[name], self.vdd) for name in names]
+        print(f"trim search: pin code {code}, votes {' '.join(map(str, bits))}", flush=True)
+        return bits
+
+    def decide_many(self, settings):
+        """One evaluation per (key, vid); settings maps key to (code, vcm, mode)."""
+
+        def decide(points):
+            control, names = [], []
+            for index, (key, vid) in enumerate(points):
+                code, vcm, mode = settings[key]
+                name = f"point{index}"
+                control += point_commands(self.vdd, code, vid, vcm, mode)
+                control += [f"tran {TIMESTEP} {read_time(0) + 20e-9:.9g} 0 {MAX_STEP}",
+                            f"meas tran {name} find v(outp) at={read_time(0):.9g}"]
+                names.append(name)
+            figures = self.simulate("\n".join(control), names)
+            return {point: comparator.decision_bit(figures[name], self.vdd) for point, name in zip(points, names)}
+
+        return decide
+
+
+def main():
+    bench = Bench()
+    print(f"trim bench at {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}",
+          flush=True)
+
+    # tester's search
+    code = trim.search_trim(bench.votes, votes=VOTES)
+    print(f"trim search: found pin code {code}", flush=True)
+
+    # offsets by bisection of the input
+    settings = {
+        "found": (code, comparator.TRIM_CM, "ha"),
+        "middle": (trim.MID_CODE, comparator.TRIM_CM, "ha"),
+        "lowest": (0, comparator.TRIM_CM, "ha"),
+        "highest": (trim.PIN_CODES - 1, comparator.TRIM_CM, "ha"),
+        "ha_first": (code, comparator.HA_FIRST_CM, "ha"),
+        "la": (code, comparator.TRIM_CM, "la"),
+    }
+    if code > 0:
+        settings["below"] = (code - 1, comparator.TRIM_CM, "ha")
+    brackets = {key: (-NARROW, NARROW) for key in settings}
+    for key in ("middle", "lowest", "highest"):
+        brackets[key] = (-WIDE, WIDE)
+    offsets = comparator.bisect_offsets(bench.decide_many(settings), brackets, RESOLUTION)
+    for key, volts in offsets.items():
+        print(f"offset at {key}: {volts * 1e3:.3f} mV", flush=True)
+
+    figures = comparator.trim_figures(offsets, code)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"ngspice runs: {bench.runs}", flush=True)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,70 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each
+finding below has a failing case, a severity, the fix taken into the design and the test or run that covers
+it. Budgets that the specification does not name are the project's own rows in ``signoff/suiva_sar.toml``,
+outside the locked limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - A plain transmission gate at ss, 1.08 V, 0 C is near threshold at mid-scale, so R_on varies by tens of
+       kilohms. Widening it raises the hold leakage at ff, 1.32 V, 70 C to tens of LSB of droop.
+     - fatal
+     - Bootstrapped NMOS gate, taken below VSS while holding. The first cut uses a plain gate, which meets the
+       typical corner only; the bootstrap is listed as open.
+     - ``sampling`` bench, rows ``sampling_ron`` (at most 600 ohm at ss_cold) and ``sampling_droop`` (at most
+       0.5 LSB at ff_hot on +899.4 mV).
+   * - DR-2
+     - A wide switch and the comparator input add 45 fF to a 12 fF unit, which is a 0.54% gain error and 2.5
+       LSB at the ends of the range.
+     - serious
+     - Small switch, Cu about 14 fF, a dummy sized so that dummy plus parasitic make one Cu.
+     - The -899.4 mV and +899.4 mV inputs of ``dc_codes`` at every corner.
+   * - DR-3
+     - The smallest cap_cmim gives a 3 mV trim step, twice the 1.5 mV limit after a sign-only search.
+     - serious
+     - Trim units are sg13_lv gate capacitors of a few tenths of a fF, behind a monotone table with fine
+       steps near zero.
+     - ``trim`` bench figures ``step_zero_mv`` and ``offset_after_mv``.
+   * - DR-4
+     - A strong-inversion input pair at 1 mV common mode has gm/I near 2 /V, which triples the noise and makes
+       the trim step depend on common mode.
+     - serious
+     - Starved first-stage tail, so the pair stays in weak inversion.
+     - ``noise`` bench figures ``gm_id_1mv`` and ``gm_id_500mv``.
+   * - DR-5
+     - A clock gate that idles low leaves the comparator evaluating during tracking, and freezes the input
+       pair's channel charge onto the top plates at the end of tracking (1.1 to 1.3 LSB at both ends of the
+       range), with a twelfth evaluation in each frame.
+     - serious
+     - The comparator clock is the inverted CLK gated by the conversion enable, so it idles in reset.
+     - Icarus frame bench (exactly eleven evaluations per frame, none during tracking, idle in reset) and the
+       +-899.4 mV inputs of ``dc_codes``.
+   * - DR-6
+     - The trim is searched at 1 mV common mode, but the HA steps start at 29 mV with no redundancy, so a trim
+       effect that moves with common mode shifts the step-6 threshold.
+     - serious
+     - Step 6 switches 14 Cu, which leaves 2 LSB of redundancy, and the weak-inversion pair keeps the trim
+       effect nearly independent of common mode.
+     - ``trim`` bench figure ``ha_offset_shift_mv`` (HA offset at 29 mV against 1 mV common mode).
+   * - DR-7
+     - The mode released at r12 while the Di nodes were still high, so the mode capacitor kept a charge.
+     - minor
+     - The mode returns to LA at r1 and goes to HA at r6, both while the comparator is held in reset.
+     - Icarus frame bench (mode changes only while the comparator clock is low).
+   * - DR-8
+     - The energy target of 0.45 did not follow from the rule for the latch energy, and the open mode branch
+       adds load in LA.
+     - minor
+     - Latch, SR latch and clock energy held to 1.2 times the LA first-stage energy; mode capacitor sized for
+       an HA-to-LA Di capacitance of 4.0 with the open branch counted.
+     - ``energy`` bench figures for the first stage and the latch apart.

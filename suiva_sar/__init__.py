@@ -1,0 +1,1 @@
+"""suiva-sar sizing, measurement and tester code."""

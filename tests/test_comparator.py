@@ -1,0 +1,146 @@
+"""Comparator bench helper tests"""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from suiva_sar import comparator, trim
+
+CASES = Path(__file__).parent / "cases"
+
+
+def synthetic(offsets, calls=None):
+    """A noiseless comparator per key that decides 1 when Vid + Vos > 0."""
+
+    def decide_many(points):
+        if calls is not None:
+            calls.append(len(points))
+        return {(key, vid): int(vid + offsets[key] > 0) for key, vid in points}
+
+    return decide_many
+
+
+# figure parsing
+def test_parse_reads_measured_votes():
+    figures = comparator.parse_figures((CASES / "comparator_votes.log").read_text(),
+                                       [f"vote{index}" for index in range(7)])
+    assert figures["vote0"] == pytest.approx(1.199998)
+    assert figures["vote2"] == pytest.approx(2.51487e-7)
+
+
+def test_parse_rejects_missing_and_garbled():
+    text = (CASES / "comparator_votes.log").read_text()
+    with pytest.raises(comparator.SimulationError):
+        comparator.parse_figures(text, ["vote7"])
+    with pytest.raises(comparator.SimulationError):
+        comparator.parse_figures(text, ["garbled"])
+    with pytest.raises(comparator.SimulationError):
+        comparator.parse_figures(text, ["point0"])
+
+
+def test_decision_levels():
+    assert comparator.decision_bit(1.19, 1.2) == 1
+    assert comparator.decision_bit(0.01, 1.2) == 0
+    with pytest.raises(comparator.SimulationError):
+        comparator.decision_bit(0.62, 1.2)
+
+
+# bisection
+def test_bisection_finds_known_offsets_with_sign():
+    offsets = {"small": 0.37e-3, "large": -23.4e-3, "zero": 0.0}
+    calls = []
+    found = comparator.bisect_offsets(synthetic(offsets, calls), {key: (-0.05, 0.05) for key in offsets}, 0.01e-3)
+    for key, volts in offsets.items():
+        assert found[key] == pytest.approx(volts, abs=0.01e-3)
+    assert calls[0] == 6 and all(count == 3 for count in calls[1:])
+
+
+def test_bisection_fails_outside_bracket():
+    with pytest.raises(comparator.SimulationError):
+        comparator.bisect_offsets(synthetic({"far": 40e-3}), {"far": (-0.01, 0.01)}, 1e-5)
+
+
+def test_bisection_fails_on_reversed_sense():
+    def reversed_sense(points):
+        return {(key, vid): int(vid < 0) for key, vid in points}
+
+    with pytest.raises(comparator.SimulationError):
+        comparator.bisect_offsets(reversed_sense, {"any": (-0.01, 0.01)}, 1e-5)
+
+
+def test_bisection_rejects_bad_arguments():
+    with pytest.raises(ValueError):
+        comparator.bisect_offsets(synthetic({"a": 0.0}), {"a": (0.01, -0.01)}, 1e-5)
+    with pytest.raises(ValueError):
+        comparator.bisect_offsets(synthetic({"a": 0.0}), {"a": (-0.01, 0.01)}, 0)
+
+
+# trim figures
+def offsets_mv(**changes):
+    offsets = {"found": -0.3, "below": 0.5, "middle": 2.0, "lowest": 40.0, "highest": -36.0,
+               "ha_first": -0.9, "la": 1.7}
+    offsets.update(changes)
+    return {key: value * 1e-3 for key, value in offsets.items()}
+
+
+def test_trim_figures_known_values():
+    figures = comparator.trim_figures(offsets_mv(), 18)
+    assert figures["offset_after_mv"] == pytest.approx(0.3)
+    assert figures["step_zero_mv"] == pytest.approx(0.8)
+    assert figures["offset_untrimmed_mv"] == pytest.approx(2.0)
+    assert figures["ha_offset_shift_mv"] == pytest.approx(-0.6)
+    assert figures["la_ha_offset_mv"] == pytest.approx(2.0)
+    assert figures["trim_code"] == 18
+
+
+def test_reach_takes_the_smaller_side_in_both_orders():
+    assert comparator.trim_figures(offsets_mv(), 18)["reach_mv"] == pytest.approx(38.0)
+    flipped = offsets_mv(lowest=33.0, highest=-45.0)
+    assert comparator.trim_figures(flipped, 18)["reach_mv"] == pytest.approx(31.0)
+
+
+def test_trim_figures_without_lower_code_leave_step_out():
+    offsets = offsets_mv()
+    del offsets["below"]
+    assert "step_zero_mv" not in comparator.trim_figures(offsets, 0)
+
+
+def test_trim_figures_need_every_offset():
+    offsets = offsets_mv()
+    del offsets["la"]
+    with pytest.raises(KeyError):
+        comparator.trim_figures(offsets, 18)
+
+
+# word bits
+def test_word_bits_follow_the_table():
+    assert comparator.word_bits(trim.MID_CODE) == [0, 0, 0, 0, 0, 0, 1]
+    assert comparator.word_bits(0) == [0] * 7
+    assert comparator.word_bits(trim.PIN_CODES - 1) == [1] * 7
+    with pytest.raises(ValueError):
+        comparator.word_bits(trim.PIN_CODES)
+
+
+def test_search_on_synthetic_comparator_lands_beside_zero():
+    offsets = [3.1e-3 - 0.4e-3 * code for code in range(trim.PIN_CODES)]
+    code = trim.search_trim(lambda pin, votes: [int(offsets[pin] > 0)] * votes)
+    assert offsets[code] < 0 < offsets[code - 1]
+
+
+# ngspice runs
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+@needs_ngspice
+def test_run_reads_a_divider(tmp_path):
+    deck = "* divider\nV1 a 0 1.2\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nlet out = v(b)\necho \"out = $&out\"\n.endc\n.end\n"
+    log = comparator.run_ngspice(deck, tmp_path, "divider")
+    assert comparator.parse_figures(log, ["out"])["out"] == pytest.approx(0.9)
+
+
+@needs_ngspice
+def test_run_fails_on_a_broken_deck(tmp_path):
+    deck = "* broken\nV1 a 0 1.2\nR1 a b nokit\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(comparator.SimulationError):
+        comparator.run_ngspice(deck, tmp_path, "broken")
