@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/suiva_sar.toml
 CORNER ?= tt
 
-.PHONY: all rtl cdac trim-table convert test check signoff crossings clean
+.PHONY: all rtl logic-tb cdac trim-table convert test check signoff crossings clean
 
 all: rtl
 
@@ -13,14 +13,21 @@ rtl: build/rtl/sar_logic.vvp
 
 build/rtl/sar_logic.vvp: rtl/sar_logic.sv rtl/trim_table.svh
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ -I rtl rtl/sar_logic.sv
+	iverilog -g2012 -I rtl -o $@ rtl/sar_logic.sv
+
+# trim decode table, from the Python table
+rtl/trim_table.svh: suiva_sar/trim.py tools/gen_trim_table.py
+	$(PYTHON) tools/gen_trim_table.py
+
+# Icarus testbenches of the logic
+logic-tb:
+	$(PYTHON) rtl/tb/run.py --workdir build/rtl/tb
 
 # generated netlists and tables
 cdac:
 	$(PYTHON) tools/gen_cdac.py
 
-trim-table:
-	$(PYTHON) tools/gen_trim_table.py
+trim-table: rtl/trim_table.svh
 
 # transistor converter on the eight DC inputs
 convert: rtl

@@ -105,6 +105,7 @@ save clk track trackn clkc mode done cmp cmpo vddd
 + swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 swn10
 run
 
+* take the threshold from the supply
 let period = 1/600k
 let half = v(vddd)[0] / 2
 let points = length(time)
@@ -125,6 +126,7 @@ let done_width_ns = -1
 let mode_changes = 0
 let mode_changes_clkc_high = 0
 let mode_after_clkc_ns = 1e6
+let mode_early = -1
 let cmp_edges = 0
 let cmpo_edges = 0
 let cmp_change = -1
@@ -188,6 +190,13 @@ while index lt points
     let low = v(clkc)[index - 1]
     let high = v(clkc)[index]
     let clkc_fall = before + (half - low) * (now - before) / (high - low)
+    if mode_early gt 0
+      let lag = (mode_early - clkc_fall) * 1e9
+      if lag lt mode_after_clkc_ns
+        let mode_after_clkc_ns = lag
+      end
+      let mode_early = -1
+    end
   end
 
   if level_mode[index] ne level_mode[index - 1]
@@ -195,12 +204,17 @@ while index lt points
     let low = v(mode)[index - 1]
     let high = v(mode)[index]
     let mode_time = before + (half - low) * (now - before) / (high - low)
-    if (clkc_rise gt clkc_fall) or (clkc_fall gt mode_time)
+    if clkc_rise gt clkc_fall
       let mode_changes_clkc_high = mode_changes_clkc_high + 1
-    end
-    let lag = (mode_time - clkc_fall) * 1e9
-    if lag lt mode_after_clkc_ns
-      let mode_after_clkc_ns = lag
+      let mode_early = mode_time
+    else
+      let lag = (mode_time - clkc_fall) * 1e9
+      if lag lt 0
+        let mode_changes_clkc_high = mode_changes_clkc_high + 1
+      end
+      if lag lt mode_after_clkc_ns
+        let mode_after_clkc_ns = lag
+      end
     end
   end
 
@@ -293,6 +307,15 @@ let level_errors = (v(track)[at_track] lt half) + (v(trackn)[at_track] gt half)
 let level_errors = level_errors + (v(track)[after_track] gt half) + (v(trackn)[after_track] lt half)
 let level_errors = level_errors + (v(mode)[before_ha] gt half) + (v(mode)[after_ha] lt half)
 
+* total the departures from the expected sequence
+* A logic image that fails to load leaves every output low with no error from
+* ngspice, so this count, not the exit status, shows that the crossing worked.
+let failures = abs(clkc_first - 11) + abs(clkc_second - 11) + clkc_while_track + clkc_rise_clk_high
+let failures = failures + abs(mode_changes - 3) + mode_changes_clkc_high + (mode_after_clkc_ns lt 0)
+let failures = failures + abs(done_pulses - 2) + (abs(done_width_ns - period * 1e9) gt 5)
+let failures = failures + (code_first ne 677) + (code_second ne 346) + switch_errors + level_errors
+let failures = failures + (cmp_edges ne 18) + (cmpo_edges ne cmp_edges) + (cmpo_lag_ns gt 5)
+
 echo "clkc_pulses_first = $&clkc_first"
 echo "clkc_pulses_second = $&clkc_second"
 echo "clkc_while_track = $&clkc_while_track"
@@ -310,6 +333,7 @@ echo "cmp_edges = $&cmp_edges"
 echo "cmpo_edges = $&cmpo_edges"
 echo "cmpo_lag_ns = $&cmpo_lag_ns"
 echo "trim_word = $&trim_word"
+echo "failures = $&failures"
 .endc
 
 .end

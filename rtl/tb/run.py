@@ -29,10 +29,10 @@ def write_expected_table(workdir):
     return hex_file, current
 
 
-def build(bench, workdir, source=RTL / "sar_logic.sv"):
+def build(bench, workdir, source=RTL / "sar_logic.sv", include=RTL):
     """Compile one testbench with the logic and return the vvp file."""
     output = workdir / f"{bench}.vvp"
-    command = ["iverilog", "-g2012", "-Wall", "-I", str(RTL), "-o", str(output),
+    command = ["iverilog", "-g2012", "-Wall", "-I", str(include), "-o", str(output),
                str(source), str(RTL / "tb" / f"{bench}.sv")]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
@@ -40,13 +40,13 @@ def build(bench, workdir, source=RTL / "sar_logic.sv"):
     return output
 
 
-def run(bench, workdir, source=RTL / "sar_logic.sv", hex_file=None):
+def run(bench, workdir, source=RTL / "sar_logic.sv", include=RTL, hex_file=None):
     """Build and run one testbench, returning its exit status, output and figures."""
-    vvp = build(bench, workdir, source)
+    vvp = build(bench, workdir, source, include)
     command = ["vvp", "-n", str(vvp)]
     if hex_file:
         command.append(f"+table={hex_file}")
-    result = subprocess.run(command, capture_output=True, text=True, cwd=workdir, timeout=600)
+    result = subprocess.run(command, capture_output=True, text=True, cwd=workdir, timeout=120)
     output = result.stdout + result.stderr
     figures = {}
     for line in output.splitlines():

@@ -13,6 +13,7 @@ module tb_frame;
   localparam int FIRST_HA_DECISION = 6;
   localparam int RANDOM_FRAMES = 300;
   localparam int IDLE_FRAMES = 4;
+  localparam int PERIOD_LIMIT = 5000;
 
   logic        clk = 1'b0;
   logic        sample = 1'b0;
@@ -50,7 +51,6 @@ module tb_frame;
   // c_k LSB when sw_p[k] is set, and the N side when sw_n[k] is set.
   real vid = 0.0;
   real held = 0.0;
-  int  random_microvolts;
 
   function automatic int capacitor(input int k);
     case (k)
@@ -194,6 +194,15 @@ module tb_frame;
     if (cmp_out !== cmp) fail("cmp_out does not follow cmp");
   end
 
+  task automatic report();
+    $display("frames = %0d", frames_done);
+    $display("codes_checked = %0d", codes_checked);
+    $display("clkc_pulses_min = %0d", fewest_pulses);
+    $display("clkc_pulses_max = %0d", most_pulses);
+    $display("failures = %0d", failures);
+    $finish_and_return(failures != 0);
+  endtask
+
   // Start one frame, rising SAMPLE at the falling edge before r0
   task automatic frame(input real v, input int periods);
     @(negedge clk);
@@ -209,7 +218,7 @@ module tb_frame;
   int  listed_code [0:7] = '{51, 281, 383, 512, 563, 596, 742, 972};
 
   integer seed = 20240601;
-  int     random_start;
+  int     random_microvolts;
 
   initial begin
     $display("tb_frame: %0d listed inputs, %0d random frames", 8, RANDOM_FRAMES);
@@ -231,11 +240,11 @@ module tb_frame;
     end
 
     // Convert back to back with random inputs
-    // Inputs sit half a microvolt off the microvolt grid so none lands on a code edge.
-    random_start = frames_done;
+    // Code edges fall on multiples of an eighth of a microvolt, so the inputs are
+    // placed a sixteenth off them to keep the ideal code unambiguous.
     for (int i = 0; i < RANDOM_FRAMES; i++) begin
       random_microvolts = $random(seed) % 1050000;
-      frame((random_microvolts + 0.5) * 1e-6, FRAME);
+      frame((random_microvolts + 0.0625) * 1e-6, FRAME);
       if ((i + 1) % 100 == 0) $display("  %0d random frames started", i + 1);
     end
 
@@ -246,12 +255,14 @@ module tb_frame;
     if (frames_done != frames_started) fail($sformatf("%0d frames started, %0d done", frames_started, frames_done));
     if (mode_changes != 2 * frames_started - 1) fail($sformatf("%0d mode changes in %0d frames", mode_changes, frames_started));
 
-    $display("frames = %0d", frames_done);
-    $display("codes_checked = %0d", codes_checked);
-    $display("clkc_pulses_min = %0d", fewest_pulses);
-    $display("clkc_pulses_max = %0d", most_pulses);
-    $display("failures = %0d", failures);
-    $finish_and_return(failures != 0);
+    report();
+  end
+
+  // Stop a bench that hangs on a missing edge
+  initial begin
+    repeat (PERIOD_LIMIT) @(posedge clk);
+    fail($sformatf("still running after %0d periods", PERIOD_LIMIT));
+    report();
   end
 
 endmodule

@@ -7,6 +7,7 @@ module tb_reset;
   localparam real HALF_PERIOD = 833.333;
   localparam real PERIOD = 2 * HALF_PERIOD;
   localparam int FRAME = 12;
+  localparam int PERIOD_LIMIT = 200;
 
   logic        clk = 1'b0;
   logic        sample = 1'b0;
@@ -45,13 +46,13 @@ module tb_reset;
   end
 
   // Gather every output bit
-  function automatic logic [44:0] outputs();
+  function automatic logic [42:0] outputs();
     outputs = {d, done, cmp_out, track, track_n, sw_p, sw_n, clkc, mode, trim_word};
   endfunction
 
-  function automatic int count_unknown(input logic [44:0] bits);
+  function automatic int count_unknown(input logic [42:0] bits);
     count_unknown = 0;
-    for (int i = 0; i < 45; i++)
+    for (int i = 0; i < $bits(bits); i++)
       if (bits[i] === 1'bx || bits[i] === 1'bz) count_unknown++;
   endfunction
 
@@ -83,6 +84,13 @@ module tb_reset;
       if (edge_unknown != 0) fail($sformatf("%0d unknown output bits after reset: %b", edge_unknown, outputs()));
     end
   end
+
+  task automatic report();
+    $display("edges_checked = %0d", edges_checked);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $display("failures = %0d", failures);
+    $finish_and_return(failures != 0);
+  endtask
 
   task automatic frame();
     @(negedge clk);
@@ -134,10 +142,14 @@ module tb_reset;
     repeat (2) frame();
     repeat (FRAME) @(negedge clk);
 
-    $display("edges_checked = %0d", edges_checked);
-    $display("unknown_outputs = %0d", unknown_outputs);
-    $display("failures = %0d", failures);
-    $finish_and_return(failures != 0);
+    report();
+  end
+
+  // Stop a bench that hangs on a missing edge
+  initial begin
+    #(PERIOD_LIMIT * PERIOD);
+    fail($sformatf("still running after %0d periods", PERIOD_LIMIT));
+    report();
   end
 
 endmodule

@@ -1,0 +1,57 @@
+# Design notes
+
+Each entry is a failure met while the converter was built, with its cause and the fix. Figures name the run
+that made them.
+
+## Converter operating point does not converge
+
+The converter deck at -899.4 mV stopped with "Transient op failed, timestep too small" after gmin and source
+stepping, while the other seven inputs converged. The logic's outputs are undefined before the first event, so
+the bridges drive every stdcell buffer input at mid-supply, and the top plates float behind off switches. The
+converter decks now start with `uic` from all nodes at 0 V while RST_N is low, so every latch and the logic
+start from reset and no operating point is needed. (Run: hand run of the converter deck at tt, -899.4 mV,
+trim code 16.)
+
+## Transient ran twice and the second run read as zeros
+
+A `run` command in the control section of a batch deck ran the transient a second time. The Icarus image
+behind d_cosim can run only once ("This VVP simulation has already run"), so the second run held every D
+output at 0 V and the measurements of the last run were read. The control sections of the converter decks
+now hold only settings, and the `.tran` card runs once. The measures of the output bits were also renamed
+from d0..d9 to bit0..bit9, because a measure named like a node was read back as the wrong vector.
+
+## Plain sampling gate misses both switch budgets
+
+The plain CMOS transmission gate (NMOS 2/0.13 um, PMOS 4/0.13 um) meets the typical corner but not the two
+budgets of the sampling switch. Its on-resistance varies by 22.2 kohm over 0 to 1 V at ss_cold (limit 600
+ohm), because both devices are near threshold at mid-scale, and the hold droop at ff_hot on +899.4 mV is 1.8
+LSB (limit 0.5 LSB), from the NMOS subthreshold current with 0.95 V across it. The bootstrapped NMOS gate of
+the plan is the fix, and both rows stay open until it is built. (Run: `signoff sim signoff/suiva_sar.toml
+sampling --corner ss_cold` and `--corner ff_hot`.)
+
+## Mode changed before the comparator clock fell
+
+At r6 the MODE and CLKC outputs leave d_cosim at the same instant. The light buffer on MODE was about 20 ps
+faster than the buffer that drives CLKC into its 30 fF, so MODE rose while the comparator was still
+evaluating decision 5. MODE now passes through `sg13g2_dlygate4sd3_1`, which leaves 0.24 to 0.35 ns between
+the fall of CLKC and the change of MODE over the three corners. The cosim deck measures this margin as
+`mode_after_clkc_ns`. (Run: `benches/logic_cosim.sp` at tt, ss_cold and ff_hot.)
+
+## Missing logic image ran silently
+
+With the Icarus image missing, ngspice ran the cosim deck to its end with exit status 0 and every logic output
+low. The cosim deck now counts departures from the expected sequence in a `failures` figure, and the
+converter benches check that every output bit sits at a rail, so a run in which the logic did not run fails.
+
+## Stale trim include
+
+The trim table in `suiva_sar/trim.py` changed while the trim array was sized, and the committed
+`rtl/trim_table.svh` no longer matched it. The logic testbench runner now fails on a stale include, and the
+Makefile regenerates the include whenever the Python table changes.
+
+## Testbench traps
+
+An X to 0 change at time 0 counts as a negative edge in Icarus and started a false frame in the frame
+testbench, so its watchers are gated by RST_N. A slip that held DONE high left the frame testbench waiting
+forever, so every testbench stops after a fixed number of clock periods. Random inputs are placed off the
+code edges, which fall on multiples of 1/8 uV.
