@@ -1,20 +1,36 @@
 * sampling switch bench
 
-* on-resistance sweep, switch alone
-xron ina outa tron trn vdda 0 sample_switch
-vtron tron 0 {vdd}
-vtrn trn 0 0
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param tk=1.6667u ton=3u toff={3u+tk}
+
+* supplies
 vsupa vdda 0 {vdd}
-vina ina 0 0.5
+vsupd vddd 0 {vdd}
+vref vref 0 {vref}
+
+* track control through stdcell buffers: a first frame after power-up, then the measured one
+vtr tr 0 pwl(0 0 0.1u 0 {0.1u+0.1n} {vdd} {0.1u+tk} {vdd} {0.1u+tk+0.1n} 0 {ton} 0 {ton+0.1n} {vdd}
++ {toff} {vdd} {toff+0.1n} 0)
+vtrn trn 0 pwl(0 {vdd} 0.1u {vdd} {0.1u+0.1n} 0 {0.1u+tk} 0 {0.1u+tk+0.1n} {vdd} {ton} {vdd} {ton+0.1n} 0
++ {toff} 0 {toff+0.1n} {vdd})
+xbt track tr vddd 0 sg13g2_buf_2
+xbtn trackn trn vddd 0 sg13g2_buf_2
+
+* on-resistance, switch alone, input ramped 0 to 1 V while tracking
+xron ina outa track trackn vdda 0 sample_switch
+vina ina 0 pwl(0 0 {ton+0.15u} 0 {ton+1.45u} 1)
 vdrop outa ina -1m
 
+* top-plate parasitic, switch alone while holding
+xpar inc outc 0 vddd vdda 0 sample_switch
+vinc inc 0 0.5
+vpar outc 0 dc 0 ac 1
+
 * hold droop: both sides tracked at +899.4 mV, then converted to code 972
-xsp vip topp track trackn vddh 0 sample_switch
-xsn vin topn track trackn vddh 0 sample_switch
+xsp vip topp track trackn vdda 0 sample_switch
+xsn vin topn track trackn vdda 0 sample_switch
 xcp topp bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 0 cdac
 xcn topn bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 0 cdac
-vsuph vddh 0 {vdd}
-vref vref 0 {vref}
 rsrcp vipsrc vip 10k
 rsrcn vinsrc vin 10k
 vipsrc vipsrc 0 {0.5+0.4497}
@@ -24,10 +40,10 @@ vinsrc vinsrc 0 {0.5-0.4497}
 cwp topp 0 3f
 cwn topn 0 3f
 
-* track until 2 us, then switch the caps of code 972 one per 1.667 us
-vtrack track 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
-vtrackn trackn 0 pwl(0 0 2u 0 2.01u {vdd})
-.param tk=1.6667u
+* comparator input load, held in reset, LA, trim word of pin code 16
+xcmp topp topn 0 0 0 0 0 0 0 0 vdda cmpp cmpn vdda 0 comparator
+
+* bottom-plate drivers
 xdp1 gp1 bp1 vref 0 bp_driver wn=1u wp=2u
 xdp2 gp2 bp2 vref 0 bp_driver wn=1u wp=2u
 xdp3 gp3 bp3 vref 0 bp_driver wn=0.5u wp=1u
@@ -50,16 +66,16 @@ xdn9 gn9 bn9 vref 0 bp_driver
 xdn10 gn10 bn10 vref 0 bp_driver
 
 * decisions of code 972: 1 1 1 1 0 1 1 0 1 0 0
-vgp1 gp1 0 pwl(0 0 {2u+1*tk} 0 {2u+1*tk+5n} {vdd})
-vgp2 gp2 0 pwl(0 0 {2u+2*tk} 0 {2u+2*tk+5n} {vdd})
-vgp3 gp3 0 pwl(0 0 {2u+3*tk} 0 {2u+3*tk+5n} {vdd})
-vgp4 gp4 0 pwl(0 0 {2u+4*tk} 0 {2u+4*tk+5n} {vdd})
-vgn5 gn5 0 pwl(0 0 {2u+5*tk} 0 {2u+5*tk+5n} {vdd})
-vgp6 gp6 0 pwl(0 0 {2u+6*tk} 0 {2u+6*tk+5n} {vdd})
-vgp7 gp7 0 pwl(0 0 {2u+7*tk} 0 {2u+7*tk+5n} {vdd})
-vgn8 gn8 0 pwl(0 0 {2u+8*tk} 0 {2u+8*tk+5n} {vdd})
-vgp9 gp9 0 pwl(0 0 {2u+9*tk} 0 {2u+9*tk+5n} {vdd})
-vgn10 gn10 0 pwl(0 0 {2u+10*tk} 0 {2u+10*tk+5n} {vdd})
+vgp1 gp1 0 pwl(0 0 {toff+1*tk} 0 {toff+1*tk+5n} {vdd})
+vgp2 gp2 0 pwl(0 0 {toff+2*tk} 0 {toff+2*tk+5n} {vdd})
+vgp3 gp3 0 pwl(0 0 {toff+3*tk} 0 {toff+3*tk+5n} {vdd})
+vgp4 gp4 0 pwl(0 0 {toff+4*tk} 0 {toff+4*tk+5n} {vdd})
+vgn5 gn5 0 pwl(0 0 {toff+5*tk} 0 {toff+5*tk+5n} {vdd})
+vgp6 gp6 0 pwl(0 0 {toff+6*tk} 0 {toff+6*tk+5n} {vdd})
+vgp7 gp7 0 pwl(0 0 {toff+7*tk} 0 {toff+7*tk+5n} {vdd})
+vgn8 gn8 0 pwl(0 0 {toff+8*tk} 0 {toff+8*tk+5n} {vdd})
+vgp9 gp9 0 pwl(0 0 {toff+9*tk} 0 {toff+9*tk+5n} {vdd})
+vgn10 gn10 0 pwl(0 0 {toff+10*tk} 0 {toff+10*tk+5n} {vdd})
 vgn1 gn1 0 0
 vgn2 gn2 0 0
 vgn3 gn3 0 0
@@ -73,17 +89,76 @@ vgp10 gp10 0 0
 
 .control
 set num_threads=1
-dc vina 0 1 0.02
+save i(vpar) v(vdda) v(track) v(trackn) v(vip) v(vin) v(vipsrc) v(vinsrc) v(topp) v(topn) v(ina) i(vdrop)
+save v(xsp.g) v(xsp.ct) v(xsp.cb) v(xsp.pg) v(xsp.dh) v(xsp.dl) v(xsp.x) v(xsp.y) v(xsp.tb) v(xsp.td)
+save v(xsp.xg) v(xsp.n1)
+tran 2n 43u 0 5n
+
+* on-resistance over the ramp
 let ron = abs(1m / i(vdrop))
-meas dc ron_max max ron
-meas dc ron_min min ron
+meas tran ron_max max ron from=3.2u to=4.4u
+meas tran ron_min min ron from=3.2u to=4.4u
 let ron_var = ron_max - ron_min
-print ron_var
-tran 2n 39u
-meas tran vp_start find v(topp) at=19u
-meas tran vp_end find v(topp) at=37u
-meas tran vn_start find v(topn) at=19u
-meas tran vn_end find v(topn) at=37u
+print ron_max ron_min ron_var
+
+* boost capacitor at power-up, before the measured track and at the end of the long hold
+let vboost = v(xsp.ct) - v(xsp.cb)
+let vgs = v(xsp.g) - v(vip)
+meas tran vboost_power find vboost at=0.09u
+meas tran vboost_start find vboost at=2.99u
+meas tran vboost_end find vboost at=42.9u
+meas tran vgs_track find vgs at=4.6u
+meas tran vg_hold find v(xsp.g) at=42.9u
+
+* track settling at the end of the track period
+let dtop = v(topp) - v(topn)
+let dsrc = v(vipsrc) - v(vinsrc)
+meas tran dtop_end find dtop at=4.662u
+meas tran dsrc_end find dsrc at=4.662u
+let settle_lsb = abs(dtop_end - dsrc_end) / 1.953m
+print settle_lsb
+
+* differential step of the switch opening
+meas tran dtop_open find dtop at=4.69u
+let open_lsb = (dtop_open - dtop_end) / 1.953m
+print open_lsb
+
+* differential leak over the first period of the hold, P plate still at the input
+meas tran dtop_first find dtop at=6.3u
+let first_lsb = (dtop_first - dtop_open) / 1.953m
+print first_lsb
+
+* hold droop over 18 us once the conversion has settled
+meas tran vp_start find v(topp) at=22.5u
+meas tran vp_end find v(topp) at=40.5u
+meas tran vn_start find v(topn) at=22.5u
+meas tran vn_end find v(topn) at=40.5u
 let droop_lsb = abs((vp_end - vn_end) - (vp_start - vn_start)) / 1.953m
-print droop_lsb
+print droop_lsb vp_start vn_start
+
+* gate oxide stress on every device of the P switch
+let oxide_max = 0
+set pairs = ( v(xsp.cb)-v(xsp.g) v(xsp.cb)-v(xsp.tb) v(xsp.cb)-v(track) v(xsp.ct)-v(xsp.dh) )
+set pairs = ( $pairs v(xsp.ct)-v(xsp.pg) v(xsp.dh)-v(xsp.dl) v(xsp.dh)-v(vdda) v(xsp.dl)-v(vdda) v(xsp.g)-v(vip) )
+set pairs = ( $pairs v(xsp.g)-v(topp) v(xsp.g)-v(xsp.pg) v(xsp.g)-v(vdda) v(xsp.g)-v(xsp.x) v(vip)-v(trackn) )
+set pairs = ( $pairs v(xsp.n1)-v(xsp.td) v(xsp.n1)-v(track) v(topp)-v(trackn) v(xsp.pg)-v(track) v(xsp.tb)-v(xsp.td) )
+set pairs = ( $pairs v(xsp.tb)-v(track) v(xsp.tb)-v(vdda) v(xsp.tb) v(xsp.td) v(xsp.td)-v(xsp.xg) v(track)-v(vdda) )
+set pairs = ( $pairs v(track) v(track)-v(xsp.xg) v(trackn) v(trackn)-v(xsp.y) v(vdda)-v(xsp.y) v(xsp.xg) )
+set pairs = ( $pairs v(xsp.x)-v(xsp.xg) )
+foreach pair $pairs
+  let stress = vecmax(abs($pair))
+  if stress > oxide_max
+    let oxide_max = stress
+  end
+end
+print oxide_max
+
+* switch capacitance on the top plate while holding, plate at 0 V and 1 V
+ac lin 1 1meg 1meg
+let cpar0_ff = abs(imag(i(vpar))) / (2 * pi * 1e6) * 1e15
+print cpar0_ff
+alter vpar dc=1
+ac lin 1 1meg 1meg
+let cpar1_ff = abs(imag(i(vpar))) / (2 * pi * 1e6) * 1e15
+print cpar1_ff
 .endc

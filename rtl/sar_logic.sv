@@ -94,10 +94,14 @@ module sar_logic (
       end
 
       // Start a frame, which also aborts one in progress
+      // SAMPLE held high past r1 is the tester state: the switches stay closed with the plates at
+      // VREF, and the comparator evaluates in HA every period, so the trim can be searched from the
+      // pins with both inputs at the last-step common mode.
       if (sample) begin
         track    <= 1'b1;
         track_n  <= 1'b0;
-        enable   <= 1'b0;
+        enable   <= track;
+        mode     <= track;
         decision <= 4'd0;
         sw_p     <= '0;
         sw_n     <= '0;

@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl"
-BENCHES = ("tb_frame", "tb_reset", "tb_trim")
+BENCHES = ("tb_frame", "tb_reset", "tb_trim", "tb_tester")
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (-?\d+)$")
 TOTALS = ("failures", "unknown_outputs")
 

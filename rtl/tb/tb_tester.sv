@@ -1,0 +1,85 @@
+// Tester state testbench
+
+`timescale 1ns / 1ps
+
+module tb_tester;
+
+  localparam real HALF_PERIOD = 833.333;
+  localparam int HELD_PERIODS = 10;
+  localparam int FRAME = 12;
+
+  logic        clk = 1'b0;
+  logic        sample = 1'b0;
+  logic        rst_n = 1'b0;
+  logic [4:0]  trim = 5'd16;
+  logic        cmp = 1'b0;
+  logic [9:0]  d;
+  logic        done;
+  logic        cmp_out;
+  logic        track;
+  logic        track_n;
+  logic [10:1] sw_p;
+  logic [10:1] sw_n;
+  logic        clkc;
+  logic        mode;
+  logic [6:0]  trim_word;
+
+  sar_logic dut (
+      .clk(clk), .sample(sample), .rst_n(rst_n), .trim(trim), .cmp(cmp),
+      .d(d), .done(done), .cmp_out(cmp_out), .track(track), .track_n(track_n),
+      .sw_p(sw_p), .sw_n(sw_n), .clkc(clkc), .mode(mode), .trim_word(trim_word)
+  );
+
+  int failures = 0;
+  int evaluations = 0;
+  int mode_while_clkc = 0;
+
+  task automatic fail(input string message);
+    failures++;
+    $display("FAIL at %0.3f ns: %s", $realtime, message);
+  endtask
+
+  always #(HALF_PERIOD) clk = !clk;
+
+  // Count evaluations and mode changes
+  always @(posedge clkc) evaluations++;
+  always @(mode) if (rst_n && clkc) mode_while_clkc++;
+
+  initial begin
+    $display("tb_tester: SAMPLE held high clocks the comparator in HA with the switches closed");
+    #(3 * HALF_PERIOD);
+    rst_n = 1'b1;
+
+    // Hold SAMPLE for several periods
+    @(negedge clk);
+    sample = 1'b1;
+    repeat (2) @(negedge clk);
+    evaluations = 0;
+    for (int period = 0; period < HELD_PERIODS; period++) begin
+      cmp = period[0];
+      #1;
+      if (track !== 1'b1 || track_n !== 1'b0) fail($sformatf("switches not closed: track %b", track));
+      if (mode !== 1'b1) fail("comparator not in HA");
+      if (sw_p !== '0 || sw_n !== '0) fail($sformatf("plates not at VREF: %b %b", sw_p, sw_n));
+      if (clkc !== 1'b1) fail("comparator not evaluating while CLK is low");
+      if (cmp_out !== cmp) fail("CMP pin does not follow the comparator");
+      @(negedge clk);
+    end
+    if (evaluations != HELD_PERIODS) fail($sformatf("%0d evaluations in %0d periods", evaluations, HELD_PERIODS));
+    $display("  tester_evaluations = %0d in %0d periods", evaluations, HELD_PERIODS);
+
+    // Release SAMPLE; the next frame converts as usual
+    sample = 1'b0;
+    @(posedge clk);
+    #1;
+    evaluations = 0;
+    repeat (FRAME + 1) @(posedge clk);
+    if (evaluations != 11) fail($sformatf("%0d evaluations in the frame after the tester state", evaluations));
+    if (mode_while_clkc != 0) fail($sformatf("mode changed %0d times while clkc was high", mode_while_clkc));
+    $display("  frame_evaluations = %0d", evaluations);
+
+    $display("failures = %0d", failures);
+    $finish_and_return(failures != 0);
+  end
+
+endmodule

@@ -55,3 +55,29 @@ An X to 0 change at time 0 counts as a negative edge in Icarus and started a fal
 testbench, so its watchers are gated by RST_N. A slip that held DONE high left the frame testbench waiting
 forever, so every testbench stops after a fixed number of clock periods. Random inputs are placed off the
 code edges, which fall on multiples of 1/8 uV.
+
+## Plain sampling gate replaced by a bootstrapped switch
+
+The bootstrapped switch places two 2/0.13 um NMOS devices in series with a 0.5 um PMOS across them. Their
+gates are boosted from a 150 fF capacitor, and the middle node is grounded while holding, a few ns after r1.
+It meets both switch budgets at every corner (`sampling` bench: R_on variation 87, 182 and 44 ohm at tt,
+ss_cold and ff_hot; droop 0.001, 0.0004 and 0.029 LSB). Several failures were met on the way.
+
+- The input collapsed at r1 (VIP fell to 0.2 V, a -1.6 mV plate error), because the boost capacitor was
+  grounded by TRACKN while the input-side device was still on. The capacitor is now grounded from a delayed
+  TRACK.
+- The input still collapsed at r1, because the charge pump that recharges the boost capacitor was kicked by
+  TRACKN and discharged into VDDA while the switch was on. Its high side is now kicked from the delayed
+  signal, its low side from TRACK, and its charger was made weak (0.3 um).
+- The boost capacitor went to -0.37 V when tracking started, about 1.6 V across the oxide of its neighbours,
+  because it was released before the gate had risen. It is now released late, through the delayed signal.
+- A DC sweep of R_on means nothing for a bootstrapped gate, because the boost charge has no DC solution. The
+  bench now ramps the input from 0 to 1 V during a real track period and measures R_on in the transient.
+- A plain two-device stack with a floating middle node cut the hold leakage by only 1.8 times (466 pA against
+  850 pA for one 1 um device at ff_hot), so the middle node is grounded while holding.
+
+Three points stay open. The planned negative hold gate is not built, because every way found to take the
+gate below VSS put a neighbouring oxide above 1.32 V at ff_hot. The gate oxides see up to 1.43 V at ff_hot
+for well under a nanosecond at the switching edges. The first track after power-up is boosted less (0.93 V
+at tt, 0.72 V at ss_cold), so a converter bench should not judge the first conversion after reset at the
+slow corner. (Runs: `signoff sim signoff/suiva_sar.toml sampling` at each corner.)
