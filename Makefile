@@ -32,6 +32,7 @@ trim-table: rtl/trim_table.svh
 # transistor converter on the eight DC inputs
 convert: rtl
 	signoff sim $(CONFIG) dc_codes --corner $(CORNER)
+	@grep -A8 'input mV' build/signoff/suiva_sar.sim.dc_codes/spec/dc_codes/$(CORNER)/command.log
 
 # unit tests, then the whole sign-off
 test: rtl

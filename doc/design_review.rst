@@ -68,3 +68,35 @@ outside the locked limits.
      - Latch, SR latch and clock energy held to 1.2 times the LA first-stage energy; mode capacitor sized for
        an HA-to-LA Di capacitance of 4.0 with the open branch counted.
      - ``energy`` bench figures for the first stage and the latch apart.
+
+A second reading of the plan and the specification found two more cases. Neither was simulated when it was
+found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-9
+     - The tester could not run the trim search through the macro's pins. With both inputs at 0.5 V the
+       first decision is made in LA, and the DAC has moved by the HA decisions, so the raw CMP bit of a
+       normal frame does not give the sign of the HA offset at 1 mV common mode.
+     - serious
+     - A tester state: SAMPLE held high past r1 keeps the switches closed with the plates at VREF, puts the
+       comparator in HA and clocks it in every period, and CMP follows its decision. The tester drives both
+       inputs to 1 mV and searches as usual.
+     - Icarus testbench ``tb_tester`` (switches closed, HA, one evaluation per period, a normal frame after
+       release). The benches still search on the comparator with its array load, not through the pins of
+       the whole converter, which is listed as open.
+   * - DR-10
+     - A sign-only search leaves up to one trim step, and the steps toward the ends of the table are coarse,
+       so a part with an untrimmed offset of about 25 mV can keep more than 1.5 mV after trim. The 20
+       mismatch seeds use only the fine steps near zero and cannot show it.
+     - serious
+     - Not fixed yet. Equal steps with a half-step shift of the array word during the search would leave at
+       most half a step either way.
+     - Listed as open. A bench with forced offsets up to ±30 mV is not written yet.
