@@ -43,8 +43,11 @@ XLOAD load outp vddl 0 sg13g2_inv_1
 
 .control
 set num_threads=1
+
+* The 1 Tohm shunt on every node keeps the floating mode and trim nodes from stalling the step.
+option rshunt=1e12
 save v(clkc) v(outp) v(vdda) i(vdda) i(vddc) @n.xdut.xtail.nsg13_lv_pmos[ids]
-tran 1n 17.9u 0 5n
+tran 1n 17.9u 0 1n
 
 * decision time at 0.25 LSB, step-1 common mode
 meas tran tclk when v(clkc)=0.6 rise=2

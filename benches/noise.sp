@@ -1,6 +1,7 @@
 * Comparator noise estimate per mode
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* KLU gives wrong .noise results, so the sparse solver is used here.
 .options sparse
 .param vdd=1.2
 
@@ -53,22 +54,29 @@ HDN dx 0 VDN -1e6
 .control
 set num_threads=1
 
+* The 1 Tohm shunt on every node keeps the floating mode and trim nodes from stalling the step.
+option rshunt=1e12
+
 * supply level for the mode input
 op
 let supply = v(vdda)
 set supply = $&supply
 
 * Each case finds the window on the clocked copy, holds the other copy at mid-window, and weights
-* the input noise by the boxcar of the window, sigma^2 = integral of S_vin sinc^2(pi f T).
+* the input noise by the boxcar of the window, sigma^2 = integral of S_vin sinc^2(pi f T). The
+* window ends when Di reach 90% of their level at the decision. A step limit of 1 ns is needed,
+* because longer steps let gear damp the latch regeneration.
+
 * HA at the last-step common mode
 alter @vmd[dc] = $supply
 alter @vip[dc] = 0.0015
 alter @vin[dc] = 0.0005
 alter @vhip[dc] = 0.001
 alter @vhin[dc] = 0.001
-tran 1n 2.2u 0 5n
+tran 1n 2.2u 0 1n
 meas tran tclk when v(clkc)=0.6 rise=1
-meas tran vtrip find v(xdut.dn) when v(xdut.ndec)=0.6 fall=1
+let decided = v(xdut.set) + v(xdut.rst)
+meas tran vtrip find v(xdut.dn) when decided=0.6 rise=1
 let level = 0.9 * vtrip
 meas tran tend when v(xdut.dn)=$&level rise=1
 let window = tend - tclk
@@ -103,9 +111,10 @@ alter @vip[dc] = 0.0295
 alter @vin[dc] = 0.0285
 alter @vhip[dc] = 0.029
 alter @vhin[dc] = 0.029
-tran 1n 2.2u 0 5n
+tran 1n 2.2u 0 1n
 meas tran tclk when v(clkc)=0.6 rise=1
-meas tran vtrip find v(xdut.dn) when v(xdut.ndec)=0.6 fall=1
+let decided = v(xdut.set) + v(xdut.rst)
+meas tran vtrip find v(xdut.dn) when decided=0.6 rise=1
 let level = 0.9 * vtrip
 meas tran tend when v(xdut.dn)=$&level rise=1
 let window = tend - tclk
@@ -140,9 +149,10 @@ alter @vip[dc] = 0.0495
 alter @vin[dc] = 0.0485
 alter @vhip[dc] = 0.049
 alter @vhin[dc] = 0.049
-tran 1n 2.2u 0 5n
+tran 1n 2.2u 0 1n
 meas tran tclk when v(clkc)=0.6 rise=1
-meas tran vtrip find v(xdut.dn) when v(xdut.ndec)=0.6 fall=1
+let decided = v(xdut.set) + v(xdut.rst)
+meas tran vtrip find v(xdut.dn) when decided=0.6 rise=1
 let level = 0.9 * vtrip
 meas tran tend when v(xdut.dn)=$&level rise=1
 let window = tend - tclk
@@ -177,9 +187,10 @@ alter @vip[dc] = 0.5005
 alter @vin[dc] = 0.4995
 alter @vhip[dc] = 0.5
 alter @vhin[dc] = 0.5
-tran 1n 2.2u 0 5n
+tran 1n 2.2u 0 1n
 meas tran tclk when v(clkc)=0.6 rise=1
-meas tran vtrip find v(xdut.dn) when v(xdut.ndec)=0.6 fall=1
+let decided = v(xdut.set) + v(xdut.rst)
+meas tran vtrip find v(xdut.dn) when decided=0.6 rise=1
 let level = 0.9 * vtrip
 meas tran tend when v(xdut.dn)=$&level rise=1
 let window = tend - tclk

@@ -11,11 +11,17 @@ from suiva_sar import comparator, trim  # noqa: E402
 
 VOTES = 7
 RESOLUTION = 0.02e-3
-NARROW = 12e-3
+NARROW = 20e-3
 WIDE = 90e-3
 
 TIMESTEP = "2n"
-MAX_STEP = "5n"
+# A longer step limit lets gear damp the latch regeneration, so a 1 mV decision can hang midway.
+# The 1 Tohm shunt on every node keeps the floating mode and trim nodes from stalling the step.
+MAX_STEP = "1n"
+
+# Gear still stops now and then with a timestep too small near a decision; one rerun at a
+# slightly shorter step limit has always passed.
+RETRY_STEP = "0.7n"
 
 
 def bench_circuit(header, netlist, vdd):
@@ -78,14 +84,22 @@ class Bench:
 
     def simulate(self, control, names):
         self.runs += 1
-        deck = f"{self.circuit}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n"
-        log = comparator.run_ngspice(deck, self.folder, f"trim{self.runs:02d}")
+        for attempt, step in enumerate((MAX_STEP, RETRY_STEP)):
+            deck = (f"{self.circuit}\n.control\nset num_threads=1\noption rshunt=1e12\n"
+                    f"{control.replace('MAX_STEP', step)}\n.endc\n.end\n")
+            try:
+                log = comparator.run_ngspice(deck, self.folder, f"trim{self.runs:02d}" + "_retry" * attempt)
+                break
+            except comparator.TimestepTooSmall:
+                if attempt:
+                    raise
+                print(f"ngspice run {self.runs}: timestep too small, rerun at a step limit of {RETRY_STEP}", flush=True)
         return comparator.parse_figures(log, names)
 
     def votes(self, code, votes):
         """Raw decisions of consecutive evaluations at zero input, trim common mode, HA."""
         control = point_commands(self.vdd, code, 0.0, comparator.TRIM_CM, "ha")
-        control.append(f"tran {TIMESTEP} {read_time(votes - 1) + 20e-9:.9g} 0 {MAX_STEP}")
+        control.append(f"tran {TIMESTEP} {read_time(votes - 1) + 20e-9:.9g} 0 MAX_STEP")
         names = [f"vote{cycle}" for cycle in range(votes)]
         control += [f"meas tran {name} find v(outp) at={read_time(cycle):.9g}" for cycle, name in enumerate(names)]
         figures = self.simulate("\n".join(control), names)
@@ -102,7 +116,7 @@ class Bench:
                 code, vcm, mode = settings[key]
                 name = f"point{index}"
                 control += point_commands(self.vdd, code, vid, vcm, mode)
-                control += [f"tran {TIMESTEP} {read_time(0) + 20e-9:.9g} 0 {MAX_STEP}",
+                control += [f"tran {TIMESTEP} {read_time(0) + 20e-9:.9g} 0 MAX_STEP",
                             f"meas tran {name} find v(outp) at={read_time(0):.9g}"]
                 names.append(name)
             figures = self.simulate("\n".join(control), names)

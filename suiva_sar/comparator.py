@@ -30,6 +30,10 @@ class SimulationError(RuntimeError):
     """An ngspice run that failed or left a figure unmeasured."""
 
 
+class TimestepTooSmall(SimulationError):
+    """A transient that gear could not continue."""
+
+
 def parse_figures(text, names=None):
     """Read 'name = number' lines; every name in names must be found exactly as a number."""
     figures = {}
@@ -53,6 +57,8 @@ def run_ngspice(deck, folder, name):
                           env=os.environ | {"OMP_NUM_THREADS": "1"})
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
+    if re.search(r"timestep too small", log, re.I):
+        raise TimestepTooSmall(f"ngspice stopped on {path}: timestep too small")
     if done.returncode != 0:
         raise SimulationError(f"ngspice exit code {done.returncode} on {path}")
     failure = _FAILURE.search(log)

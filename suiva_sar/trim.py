@@ -5,7 +5,7 @@ ARRAY_BITS = 7
 MID_CODE = PIN_CODES // 2
 
 # array word for pin offsets 0..15 above the middle, mirrored below it
-_STEPS_UP = (0, 1, 2, 3, 4, 5, 7, 9, 12, 15, 19, 24, 30, 38, 48, 63)
+_STEPS_UP = (0, 1, 2, 3, 4, 5, 6, 7, 8, 10, 12, 15, 19, 25, 38, 63)
 
 
 def array_word(pin_code):

@@ -115,7 +115,9 @@ def test_trim_figures_need_every_offset():
 
 # word bits
 def test_word_bits_follow_the_table():
-    assert comparator.word_bits(trim.MID_CODE) == [0, 0, 0, 0, 0, 0, 1]
+    middle = comparator.word_bits(trim.MID_CODE)
+    assert middle[6] == 1 and sum(bit << index for index, bit in enumerate(middle)) == trim.TABLE[trim.MID_CODE]
+    assert comparator.word_bits(trim.MID_CODE - 1)[6] == 0
     assert comparator.word_bits(0) == [0] * 7
     assert comparator.word_bits(trim.PIN_CODES - 1) == [1] * 7
     with pytest.raises(ValueError):
@@ -144,3 +146,10 @@ def test_run_fails_on_a_broken_deck(tmp_path):
     deck = "* broken\nV1 a 0 1.2\nR1 a b nokit\n.control\nop\n.endc\n.end\n"
     with pytest.raises(comparator.SimulationError):
         comparator.run_ngspice(deck, tmp_path, "broken")
+
+
+@needs_ngspice
+def test_run_reports_a_stalled_transient(tmp_path):
+    deck = "* stalled\nV1 a 0 1\nR1 a 0 1k\n.control\necho \"doAnalyses: TRAN:  Timestep too small; time = 1e-06\"\n.endc\n.end\n"
+    with pytest.raises(comparator.TimestepTooSmall):
+        comparator.run_ngspice(deck, tmp_path, "stalled")
