@@ -10,8 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from suiva_sar import comparator, trim  # noqa: E402
 
 VOTES = 7
-RESOLUTION = 0.02e-3
-NARROW = 20e-3
+FINE = 0.05e-3
+COARSE = 0.2e-3
+NARROW = 12e-3
 WIDE = 90e-3
 
 TIMESTEP = "2n"
@@ -25,9 +26,8 @@ RETRY_STEP = "0.7n"
 
 
 def bench_circuit(header, netlist, vdd):
-    """Comparator on its array loads, clocked and trimmed through stdcell buffers."""
-    sources = "\n".join(f"VT{bit} t{bit} 0 0\nXBT{bit} tw{bit} t{bit} vddd 0 sg13g2_buf_1"
-                        for bit in range(trim.ARRAY_BITS))
+    """Comparator on its array loads, clocked through a stdcell buffer."""
+    sources = "\n".join(f"VT{bit} t{bit} 0 0\nRT{bit} t{bit} tw{bit} 1k" for bit in range(trim.ARRAY_BITS))
     words = " ".join(f"tw{bit}" for bit in range(trim.ARRAY_BITS))
     return f"""* comparator trim bench
 .include "{header}"
@@ -38,11 +38,14 @@ def bench_circuit(header, netlist, vdd):
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}
 
-* clock, mode and word through stdcell buffers
+* clock through a stdcell buffer
 VCK ck 0 pulse(0 {vdd} {comparator.INPUT_SETTLE} 1n 1n {comparator.EVALUATE - 1e-9} {comparator.PERIOD})
 XBC clkc ck vddd 0 sg13g2_buf_1
+
+* static mode and word through 1 kohm
+* They only change between runs, so the stdcell buffers of the converter are left out to save time.
 VMD md 0 {vdd}
-XBM mode md vddd 0 sg13g2_buf_1
+RMD md mode 1k
 {sources}
 
 * inputs through 10 kohm onto the array capacitance
@@ -135,20 +138,25 @@ def main():
     print(f"trim search: found pin code {code}", flush=True)
 
     # offsets by bisection of the input
+    # Mismatch samples measure only what the rows need; the mode and common-mode shifts and
+    # the step near zero are measured on the nominal circuit at each corner.
     settings = {
         "found": (code, comparator.TRIM_CM, "ha"),
         "middle": (trim.MID_CODE, comparator.TRIM_CM, "ha"),
         "lowest": (0, comparator.TRIM_CM, "ha"),
         "highest": (trim.PIN_CODES - 1, comparator.TRIM_CM, "ha"),
-        "ha_first": (code, comparator.HA_FIRST_CM, "ha"),
-        "la": (code, comparator.TRIM_CM, "la"),
     }
-    if code > 0:
-        settings["below"] = (code - 1, comparator.TRIM_CM, "ha")
+    if not os.environ.get("SIGNOFF_SEED"):
+        settings["ha_first"] = (code, comparator.HA_FIRST_CM, "ha")
+        settings["la"] = (code, comparator.TRIM_CM, "la")
+        if code > 0:
+            settings["below"] = (code - 1, comparator.TRIM_CM, "ha")
     brackets = {key: (-NARROW, NARROW) for key in settings}
+    resolution = dict.fromkeys(settings, FINE)
     for key in ("middle", "lowest", "highest"):
         brackets[key] = (-WIDE, WIDE)
-    offsets = comparator.bisect_offsets(bench.decide_many(settings), brackets, RESOLUTION)
+        resolution[key] = COARSE
+    offsets = comparator.bisect_offsets(bench.decide_many(settings), brackets, resolution)
     for key, volts in offsets.items():
         print(f"offset at {key}: {volts * 1e3:.3f} mV", flush=True)
 

@@ -13,7 +13,7 @@ STDCELL_SPICE = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdce
 PERIOD = 1.0 / 600e3
 EVALUATE = PERIOD / 2
 CLOCK_EDGE = 10e-9
-INPUT_SETTLE = 1.2e-6
+INPUT_SETTLE = 0.5e-6
 READ_BEFORE_RESET = 5e-9
 
 # common modes of the trim search and of the first HA decision, V
@@ -79,12 +79,15 @@ def decision_bit(volts, vdd):
 def bisect_offsets(decide_many, brackets, resolution):
     """Find each offset Vos from decisions that are 1 when Vid + Vos > 0.
 
-    brackets maps a key to (low, high) input voltages with the threshold -Vos between them.
+    brackets maps a key to (low, high) input voltages with the threshold -Vos between them, and
+    resolution is one width in volts or a width for each key.
     decide_many takes a list of (key, vid) and returns {(key, vid): bit}; every call evaluates
     one input per unfinished key, so all keys share one simulator run per step.
     """
-    if resolution <= 0:
-        raise ValueError("resolution must be positive")
+    if not isinstance(resolution, dict):
+        resolution = dict.fromkeys(brackets, resolution)
+    if set(resolution) != set(brackets) or any(value <= 0 for value in resolution.values()):
+        raise ValueError(f"each bracket needs a positive resolution: {resolution}")
     bounds = {key: (float(low), float(high)) for key, (low, high) in brackets.items()}
     if any(low >= high for low, high in bounds.values()):
         raise ValueError(f"each bracket needs low < high: {brackets}")
@@ -98,7 +101,7 @@ def bisect_offsets(decide_many, brackets, resolution):
 
     # halve every open bracket per run
     while True:
-        open_keys = [key for key, (low, high) in bounds.items() if high - low > resolution]
+        open_keys = [key for key, (low, high) in bounds.items() if high - low > resolution[key]]
         if not open_keys:
             break
         points = [(key, sum(bounds[key]) / 2) for key in open_keys]
@@ -113,8 +116,8 @@ def trim_figures(offsets, code):
     """Figures of the trim bench from the measured offsets in volts, printed in mV.
 
     offsets holds 'found' and 'below' (codes code and code - 1), 'middle' (code 16),
-    'lowest' and 'highest' (codes 0 and 31), 'ha_first' (found code at 29 mV common mode)
-    and 'la' (found code in LA).
+    'lowest' and 'highest' (codes 0 and 31), and may hold 'ha_first' (found code at 29 mV
+    common mode) and 'la' (found code in LA).
     """
     reach = min(offsets["lowest"] - offsets["middle"], offsets["middle"] - offsets["highest"])
     figures = {
@@ -122,9 +125,13 @@ def trim_figures(offsets, code):
         "reach_mv": reach * 1e3,
         "offset_untrimmed_mv": offsets["middle"] * 1e3,
         "trim_code": code,
-        "ha_offset_shift_mv": (offsets["ha_first"] - offsets["found"]) * 1e3,
-        "la_ha_offset_mv": (offsets["la"] - offsets["found"]) * 1e3,
     }
+
+    # shifts measured on the nominal circuit only
+    if "ha_first" in offsets:
+        figures["ha_offset_shift_mv"] = (offsets["ha_first"] - offsets["found"]) * 1e3
+    if "la" in offsets:
+        figures["la_ha_offset_mv"] = (offsets["la"] - offsets["found"]) * 1e3
 
     # no step below code 0
     if "below" in offsets:

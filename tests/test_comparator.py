@@ -56,6 +56,18 @@ def test_bisection_finds_known_offsets_with_sign():
     assert calls[0] == 6 and all(count == 3 for count in calls[1:])
 
 
+def test_bisection_takes_a_resolution_per_key():
+    offsets = {"fine": 0.37e-3, "coarse": -23.4e-3}
+    calls = []
+    brackets = {key: (-0.05, 0.05) for key in offsets}
+    found = comparator.bisect_offsets(synthetic(offsets, calls), brackets, {"fine": 0.01e-3, "coarse": 0.2e-3})
+    assert found["fine"] == pytest.approx(0.37e-3, abs=0.01e-3)
+    assert found["coarse"] == pytest.approx(-23.4e-3, abs=0.2e-3)
+    assert calls[-1] == 1 and calls.count(2) == 9
+    with pytest.raises(ValueError):
+        comparator.bisect_offsets(synthetic(offsets), brackets, {"fine": 0.01e-3})
+
+
 def test_bisection_fails_outside_bracket():
     with pytest.raises(comparator.SimulationError):
         comparator.bisect_offsets(synthetic({"far": 40e-3}), {"far": (-0.01, 0.01)}, 1e-5)
@@ -106,11 +118,21 @@ def test_trim_figures_without_lower_code_leave_step_out():
     assert "step_zero_mv" not in comparator.trim_figures(offsets, 0)
 
 
-def test_trim_figures_need_every_offset():
+def test_trim_figures_need_the_row_offsets():
+    for key in ("found", "middle", "lowest", "highest"):
+        offsets = offsets_mv()
+        del offsets[key]
+        with pytest.raises(KeyError):
+            comparator.trim_figures(offsets, 18)
+
+
+def test_trim_figures_leave_out_shifts_not_measured():
     offsets = offsets_mv()
-    del offsets["la"]
-    with pytest.raises(KeyError):
-        comparator.trim_figures(offsets, 18)
+    for key in ("la", "ha_first", "below"):
+        del offsets[key]
+    figures = comparator.trim_figures(offsets, 18)
+    assert "la_ha_offset_mv" not in figures and "ha_offset_shift_mv" not in figures
+    assert "step_zero_mv" not in figures
 
 
 # word bits
