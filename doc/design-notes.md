@@ -81,3 +81,58 @@ gate below VSS put a neighbouring oxide above 1.32 V at ff_hot. The gate oxides 
 for well under a nanosecond at the switching edges. The first track after power-up is boosted less (0.93 V
 at tt, 0.72 V at ss_cold), so a converter bench should not judge the first conversion after reset at the
 slow corner. (Runs: `signoff sim signoff/suiva_sar.toml sampling` at each corner.)
+
+## Comparator tail too strong
+
+A 0.5/1 um tail charged the integrating nodes in about 10 ns, and the latch hung midway at zero input. The tail
+is now 0.15/10 um at full gate drive, which also keeps the input pair in weak inversion (gm/I of 28 /V at
+1 mV and 29 /V at 0.5 V common mode at tt, `noise` bench).
+
+## SR latch loaded the latch by its state
+
+A NAND SR latch on the latch nodes gave a 6 mV imbalance at the start of evaluation that depended on the
+stored decision. Each latch node now drives one inverter of its own, and the inverters feed a NOR SR latch,
+so the latch sees the same load whatever the SR latch holds.
+
+## Trim unit too small for the reach
+
+A 0.3/0.13 um gate-capacitor unit switches 0.18 fF but carries 0.24 fF that never switches, and the reach was
+only 13 to 16 mV. The unit is now a 0.15/0.5 um PMOS whose channel is driven to VDDA (counted) or VSS
+(removed). It switches about 0.65 fF with 0.23 fF fixed, and the reach is 43 mV at tt and 37 mV at ss_cold
+(`trim` bench, nominal).
+
+## Stopping the tail after the decision
+
+Two ways to stop the first-stage tail once the latch had decided were tried to save energy, and both were
+removed. A series stop PMOS left a small internal node on which gear stopped with "timestep too small". A
+NAND on the tail gate could turn the tail off while both latch nodes were still falling together, and the
+latch then hung midway at ff_hot.
+
+## Step limit damped the latch
+
+With a 5 ns step limit, gear damped the regeneration of the latch. LA at ff_hot hung metastable at 1 mV input,
+and the trim step read 0.36 mV instead of 0.62 mV. Every decision transient now uses a 1 ns step limit.
+Gear still stops now and then with "timestep too small" near a decision, so each comparator run adds a
+1 Tohm shunt on every node, and the trim bench reruns a failed run once at a 0.7 ns limit and says so.
+
+## Trim drivers made the array non-monotone
+
+With minimum-size drivers, the 300 fF of bit 6 had an RC of a few ns while the integrating nodes ramped, so
+the bit acted 0.2 unit short at tt and 0.7 unit short at ff_hot, and the 63 to 64 carry went non-monotone at
+ff_hot. 9.6 um drivers on every bit leaked too much at ff_hot, so the drivers now scale in W/L with their bit.
+
+## Comparator over its energy budgets
+
+The comparator meets the specification's rows on the schematic but misses two of its own budgets. It draws
+302 nW at tt against 250 nW, because the fixed capacitance of the trim array makes the LA load about 68 fF a
+side instead of 30. Its LA over HA energy is 0.478 at tt against 0.45 (the specification's limit is 0.60),
+because in HA the trim parts and the HA switch stop following the integrating nodes near the rail, so the HA
+first-stage energy is 2.5 times the LA energy instead of 4. Both rows are listed as open. (Run:
+`signoff sim signoff/suiva_sar.toml energy --corner tt`.)
+
+## Trim bench too slow for CI
+
+The first trim bench took about 5 minutes for each mismatch sample, 5 hours of CPU for the 60 samples of the
+two trim rows. The mismatch samples now measure only the four offsets that the rows need, the wide offsets
+at 0.2 mV resolution, the inputs settle for 0.5 us instead of 1.2 us, and the static mode and word inputs
+are driven through 1 kohm instead of stdcell buffers. A sample now takes about 2.2 minutes at tt.
