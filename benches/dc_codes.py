@@ -9,7 +9,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from suiva_sar import spice  # noqa: E402
+from suiva_sar.trim import search_trim  # noqa: E402
 from suiva_sar.weights import ideal_code  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from trim import VOTES, Bench  # noqa: E402
 
 ROOT = spice.ROOT
 CASES = ROOT / "tests" / "cases" / "dc_inputs.csv"
@@ -75,9 +79,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     inputs = read_inputs()
 
-    # search the trim code on the comparator alone
-    from suiva_sar.comparator import tester_trim_code
-    trim_code = tester_trim_code(header, netlist, folder / "trim")
+    # search the trim code on the comparator alone, as the tester does
+    trim_bench = Bench()
+    trim_code = search_trim(trim_bench.votes, votes=VOTES)
     print(f"trim search at {os.environ.get('SIGNOFF_CORNER', '?')}: code {trim_code}", flush=True)
 
     # convert the eight inputs
