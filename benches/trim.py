@@ -15,6 +15,10 @@ COARSE = 0.2e-3
 NARROW = 12e-3
 WIDE = 90e-3
 
+# Offsets forced onto the input at the edge of the reach that the trim must cover. An input
+# offset adds to the comparator's own, so the search then runs where the table's steps are widest.
+FORCED = {"forced_pos": 30e-3, "forced_neg": -30e-3}
+
 TIMESTEP = "2n"
 # A longer step limit lets gear damp the latch regeneration, so a 1 mV decision can hang midway.
 # The 1 Tohm shunt on every node keeps the floating mode and trim nodes from stalling the step.
@@ -99,9 +103,9 @@ class Bench:
                 print(f"ngspice run {self.runs}: timestep too small, rerun at a step limit of {RETRY_STEP}", flush=True)
         return comparator.parse_figures(log, names)
 
-    def votes(self, code, votes):
-        """Raw decisions of consecutive evaluations at zero input, trim common mode, HA."""
-        control = point_commands(self.vdd, code, 0.0, comparator.TRIM_CM, "ha")
+    def votes(self, code, votes, forced=0.0):
+        """Raw decisions of consecutive evaluations at zero input (plus a forced offset), trim common mode, HA."""
+        control = point_commands(self.vdd, code, forced, comparator.TRIM_CM, "ha")
         control.append(f"tran {TIMESTEP} {read_time(votes - 1) + 20e-9:.9g} 0 MAX_STEP")
         names = [f"vote{cycle}" for cycle in range(votes)]
         control += [f"meas tran {name} find v(outp) at={read_time(cycle):.9g}" for cycle, name in enumerate(names)]
@@ -111,14 +115,14 @@ class Bench:
         return bits
 
     def decide_many(self, settings):
-        """One evaluation per (key, vid); settings maps key to (code, vcm, mode)."""
+        """One evaluation per (key, vid); settings maps key to (code, vcm, mode) or (code, vcm, mode, forced)."""
 
         def decide(points):
             control, names = [], []
             for index, (key, vid) in enumerate(points):
-                code, vcm, mode = settings[key]
+                code, vcm, mode, forced = (settings[key] + (0.0,))[:4]
                 name = f"point{index}"
-                control += point_commands(self.vdd, code, vid, vcm, mode)
+                control += point_commands(self.vdd, code, vid + forced, vcm, mode)
                 control += [f"tran {TIMESTEP} {read_time(0) + 20e-9:.9g} 0 MAX_STEP",
                             f"meas tran {name} find v(outp) at={read_time(0):.9g}"]
                 names.append(name)
@@ -151,11 +155,20 @@ def main():
         settings["la"] = (code, comparator.TRIM_CM, "la")
         if code > 0:
             settings["below"] = (code - 1, comparator.TRIM_CM, "ha")
+        for key, forced in FORCED.items():
+            forced_code = trim.search_trim(lambda pin, votes: bench.votes(pin, votes, forced), votes=VOTES)
+            print(f"trim search with {forced * 1e3:+.0f} mV forced: found pin code {forced_code}", flush=True)
+            settings[key] = (forced_code, comparator.TRIM_CM, "ha", forced)
     brackets = {key: (-NARROW, NARROW) for key in settings}
     resolution = dict.fromkeys(settings, FINE)
+    # The untrimmed and end-code offsets need only the coarse step; a search with a forced offset
+    # can leave up to one wide table step, so its bracket is wide but its resolution fine.
     for key in ("middle", "lowest", "highest"):
         brackets[key] = (-WIDE, WIDE)
         resolution[key] = COARSE
+    for key in FORCED:
+        if key in settings:
+            brackets[key] = (-WIDE, WIDE)
     offsets = comparator.bisect_offsets(bench.decide_many(settings), brackets, resolution)
     for key, volts in offsets.items():
         print(f"offset at {key}: {volts * 1e3:.3f} mV", flush=True)

@@ -98,5 +98,9 @@ found.
        mismatch seeds use only the fine steps near zero and cannot show it.
      - serious
      - Not fixed yet. Equal steps with a half-step shift of the array word during the search would leave at
-       most half a step either way.
-     - Listed as open. A bench with forced offsets up to ±30 mV is not written yet.
+       most half a step either way, but equal steps wide enough for ±30 mV at ss_cold are about 2.7 mV at
+       tt, which breaks the project's row on the step near zero (at most 1.2 mV), so the array needs a finer
+       least significant unit as well.
+     - ``trim`` bench, row ``trim_forced_residual``: the search with +30 and -30 mV forced onto the input
+       leaves 13.6 mV at tt (``signoff sim signoff/suiva_sar.toml trim --corner tt --samples 0``). Listed
+       as open.

@@ -117,7 +117,8 @@ def trim_figures(offsets, code):
 
     offsets holds 'found' and 'below' (codes code and code - 1), 'middle' (code 16),
     'lowest' and 'highest' (codes 0 and 31), and may hold 'ha_first' (found code at 29 mV
-    common mode) and 'la' (found code in LA).
+    common mode), 'la' (found code in LA) and 'forced_pos' and 'forced_neg' (the offset left
+    after a search with a large offset forced onto the input, forced offset included).
     """
     reach = min(offsets["lowest"] - offsets["middle"], offsets["middle"] - offsets["highest"])
     figures = {
@@ -132,6 +133,11 @@ def trim_figures(offsets, code):
         figures["ha_offset_shift_mv"] = (offsets["ha_first"] - offsets["found"]) * 1e3
     if "la" in offsets:
         figures["la_ha_offset_mv"] = (offsets["la"] - offsets["found"]) * 1e3
+
+    # offset left by the search over the whole reach, worst of both signs
+    forced = [abs(offsets[key]) for key in ("forced_pos", "forced_neg") if key in offsets]
+    if forced:
+        figures["forced_residual_mv"] = max(forced) * 1e3
 
     # no step below code 0
     if "below" in offsets:

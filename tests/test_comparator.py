@@ -135,6 +135,14 @@ def test_trim_figures_leave_out_shifts_not_measured():
     assert "step_zero_mv" not in figures
 
 
+def test_forced_residual_takes_the_larger_magnitude_in_both_orders():
+    figures = comparator.trim_figures(offsets_mv(forced_pos=-2.5, forced_neg=0.4), 18)
+    assert figures["forced_residual_mv"] == pytest.approx(2.5)
+    figures = comparator.trim_figures(offsets_mv(forced_pos=0.4, forced_neg=-2.5), 18)
+    assert figures["forced_residual_mv"] == pytest.approx(2.5)
+    assert "forced_residual_mv" not in comparator.trim_figures(offsets_mv(), 18)
+
+
 # word bits
 def test_word_bits_follow_the_table():
     middle = comparator.word_bits(trim.MID_CODE)

@@ -136,3 +136,15 @@ The first trim bench took about 5 minutes for each mismatch sample, 5 hours of C
 two trim rows. The mismatch samples now measure only the four offsets that the rows need, the wide offsets
 at 0.2 mV resolution, the inputs settle for 0.5 us instead of 1.2 us, and the static mode and word inputs
 are driven through 1 kohm instead of stdcell buffers. A sample now takes about 2.2 minutes at tt.
+
+## Coarse outer trim steps leave a large residual
+
+The trim table grows its steps toward the ends (1 unit near zero, then 25 and 38 units between the last
+codes) so that its 31 steps reach beyond 30 mV while the step near zero stays under 1.2 mV. A sign-only search
+leaves up to one step, so a part far from zero keeps far more than 1.5 mV. The trim bench now searches with
++30 mV and -30 mV forced onto the input, which adds to the comparator's own offset, and measures what is left
+at the found code: 13.6 mV at tt, where the search stops between the 38 and 63 unit codes. (Run: `signoff
+sim signoff/suiva_sar.toml trim --corner tt --samples 0`.) The row `trim_forced_residual` is listed as open.
+Equal steps with a half-step shift of the array word during the search would leave half a step either way,
+but steps wide enough to reach 30 mV at ss_cold are about 2.7 mV at tt, over the project's 1.2 mV row on the
+step near zero; a fix needs a finer least significant unit in the array as well, and is not built.
