@@ -99,8 +99,8 @@ found.
      - serious
      - Not fixed yet. Equal steps with a half-step shift of the array word during the search would leave at
        most half a step either way, but equal steps wide enough for ±30 mV at ss_cold are about 2.7 mV at
-       tt, which breaks the project's row on the step near zero (at most 1.2 mV), so the array needs a finer
-       least significant unit as well.
+       tt, which breaks the project's row on the step near zero (at most 1.2 mV); keeping fine steps near
+       zero needs half-unit shifts, so a half-unit part in the array as well.
      - ``trim`` bench, row ``trim_forced_residual``: the search with +30 and -30 mV forced onto the input
        leaves 13.6 mV at tt (``signoff sim signoff/suiva_sar.toml trim --corner tt --samples 0``). Listed
        as open.

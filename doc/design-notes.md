@@ -147,4 +147,5 @@ at the found code: 13.6 mV at tt, where the search stops between the 38 and 63 u
 sim signoff/suiva_sar.toml trim --corner tt --samples 0`.) The row `trim_forced_residual` is listed as open.
 Equal steps with a half-step shift of the array word during the search would leave half a step either way,
 but steps wide enough to reach 30 mV at ss_cold are about 2.7 mV at tt, over the project's 1.2 mV row on the
-step near zero; a fix needs a finer least significant unit in the array as well, and is not built.
+step near zero. Keeping a few 1-unit steps near zero with 4-unit steps outside needs half-unit shifts, so the
+array would need a half-unit least significant part. Neither is built.
