@@ -11,7 +11,7 @@ from suiva_sar import comparator, trim  # noqa: E402
 
 VOTES = 7
 FINE = 0.05e-3
-COARSE = 0.2e-3
+COARSE = 0.5e-3
 NARROW = 12e-3
 WIDE = 90e-3
 
@@ -20,19 +20,48 @@ WIDE = 90e-3
 FORCED = {"forced_pos": 30e-3, "forced_neg": -30e-3}
 
 TIMESTEP = "2n"
-# A longer step limit lets gear damp the latch regeneration, so a 1 mV decision can hang midway.
+# A 5 ns step limit let gear damp the latch regeneration, so a 1 mV decision could hang midway;
+# at 2 ns every offset of the nominal trim bench at ff_hot matched the 1 ns run within 0.05 mV.
 # The 1 Tohm shunt on every node keeps the floating mode and trim nodes from stalling the step.
-MAX_STEP = "1n"
+MAX_STEP = "2n"
 
 # Gear still stops now and then with a timestep too small near a decision; one rerun at a
-# slightly shorter step limit has always passed.
+# shorter step limit has always passed.
 RETRY_STEP = "0.7n"
 
 
-def bench_circuit(header, netlist, vdd):
-    """Comparator on its array loads, clocked through a stdcell buffer."""
-    sources = "\n".join(f"VT{bit} t{bit} 0 0\nRT{bit} t{bit} tw{bit} 1k" for bit in range(trim.ARRAY_BITS))
-    words = " ".join(f"tw{bit}" for bit in range(trim.ARRAY_BITS))
+# Each cycle's state is set in the reset phase before it, this long after the previous read.
+CHANGE_AFTER_READ = 15e-9
+RAMP = 5e-9
+
+
+def read_time(cycle):
+    return comparator.INPUT_SETTLE + cycle * comparator.PERIOD + comparator.EVALUATE - comparator.READ_BEFORE_RESET
+
+
+def held(levels):
+    """Source value that holds levels[c] through cycle c, stepping in the reset phase before each change."""
+    if len(set(levels)) == 1:
+        return f"{levels[0]:.9g}"
+    points = [(0.0, levels[0])]
+    for cycle in range(1, len(levels)):
+        if levels[cycle] != levels[cycle - 1]:
+            start = read_time(cycle - 1) + CHANGE_AFTER_READ
+            points += [(start, levels[cycle - 1]), (start + RAMP, levels[cycle])]
+    return "pwl(" + " ".join(f"{time:.9g} {level:.9g}" for time, level in points) + ")"
+
+
+def bench_circuit(header, netlist, vdd, cycles):
+    """Comparator on its array loads, clocked through a stdcell buffer, one state per clock cycle.
+
+    cycles lists (code, vid, vcm, mode) for consecutive evaluations; the OP is solved once, at the
+    first state, and the later states change while the comparator is in reset.
+    """
+    codes, vids, vcms, modes = zip(*cycles)
+    words = [comparator.word_bits(code) for code in codes]
+    sources = "\n".join(f"VT{bit} t{bit} 0 {held([vdd * word[bit] for word in words])}\nRT{bit} t{bit} tw{bit} 1k"
+                        for bit in range(trim.ARRAY_BITS))
+    names = " ".join(f"tw{bit}" for bit in range(trim.ARRAY_BITS))
     return f"""* comparator trim bench
 .include "{header}"
 .include "{comparator.STDCELL_SPICE}"
@@ -46,36 +75,23 @@ VDDD vddd 0 {vdd}
 VCK ck 0 pulse(0 {vdd} {comparator.INPUT_SETTLE} 1n 1n {comparator.EVALUATE - 1e-9} {comparator.PERIOD})
 XBC clkc ck vddd 0 sg13g2_buf_1
 
-* static mode and word through 1 kohm
-* They only change between runs, so the stdcell buffers of the converter are left out to save time.
-VMD md 0 {vdd}
+* mode and word through 1 kohm
+* They are static in the converter, so its stdcell buffers are left out to save time.
+VMD md 0 {held([vdd if mode == "ha" else 0.0 for mode in modes])}
 RMD md mode 1k
 {sources}
 
-* inputs through 10 kohm onto the array capacitance
-VIP sp 0 pulse(0 0 10n 5n 5n 1 2)
-VIN sn 0 pulse(0 0 10n 5n 5n 1 2)
+* inputs through 10 kohm onto the array capacitance, settled over ten time constants in reset
+VIP sp 0 {held([vcm + vid / 2 for vid, vcm in zip(vids, vcms)])}
+VIN sn 0 {held([vcm - vid / 2 for vid, vcm in zip(vids, vcms)])}
 RSP sp inp 10k
 RSN sn inn 10k
 CAP inp 0 7.7p
 CAN inn 0 7.7p
 
-XDUT inp inn clkc mode {words} outp outn vdda 0 comparator
+XDUT inp inn clkc mode {names} outp outn vdda 0 comparator
 XLOAD load outp vddd 0 sg13g2_inv_1
 """
-
-
-def point_commands(vdd, code, vid, vcm, mode):
-    """Control lines that set one bench state."""
-    lines = [f"alter @vip[pulse] = [ {vcm:.9g} {vcm + vid / 2:.9g} 10n 5n 5n 1 2 ]",
-             f"alter @vin[pulse] = [ {vcm:.9g} {vcm - vid / 2:.9g} 10n 5n 5n 1 2 ]",
-             f"alter @vmd[dc] = {vdd if mode == 'ha' else 0}"]
-    lines += [f"alter @vt{bit}[dc] = {vdd * level}" for bit, level in enumerate(comparator.word_bits(code))]
-    return lines
-
-
-def read_time(cycle):
-    return comparator.INPUT_SETTLE + cycle * comparator.PERIOD + comparator.EVALUATE - comparator.READ_BEFORE_RESET
 
 
 class Bench:
@@ -86,14 +102,18 @@ class Bench:
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.circuit = bench_circuit(self.header, self.netlist, self.vdd)
         self.runs = 0
 
-    def simulate(self, control, names):
+    def decisions(self, cycles):
+        """Raw decisions of consecutive evaluations, one transient for all of cycles."""
         self.runs += 1
+        circuit = bench_circuit(self.header, self.netlist, self.vdd, cycles)
+        names = [f"cycle{cycle}" for cycle in range(len(cycles))]
+        measures = "\n".join(f"meas tran {name} find v(outp) at={read_time(cycle):.9g}"
+                             for cycle, name in enumerate(names))
         for attempt, step in enumerate((MAX_STEP, RETRY_STEP)):
-            deck = (f"{self.circuit}\n.control\nset num_threads=1\noption rshunt=1e12\n"
-                    f"{control.replace('MAX_STEP', step)}\n.endc\n.end\n")
+            deck = (f"{circuit}\n.control\nset num_threads=1\noption rshunt=1e12\n"
+                    f"tran {TIMESTEP} {read_time(len(cycles) - 1) + 20e-9:.9g} 0 {step}\n{measures}\n.endc\n.end\n")
             try:
                 log = comparator.run_ngspice(deck, self.folder, f"trim{self.runs:02d}" + "_retry" * attempt)
                 break
@@ -101,16 +121,19 @@ class Bench:
                 if attempt:
                     raise
                 print(f"ngspice run {self.runs}: timestep too small, rerun at a step limit of {RETRY_STEP}", flush=True)
-        return comparator.parse_figures(log, names)
+        figures = comparator.parse_figures(log, names)
+        return [comparator.decision_bit(figures[name], self.vdd) for name in names]
 
     def votes(self, code, votes, forced=0.0):
-        """Raw decisions of consecutive evaluations at zero input (plus a forced offset), trim common mode, HA."""
-        control = point_commands(self.vdd, code, forced, comparator.TRIM_CM, "ha")
-        control.append(f"tran {TIMESTEP} {read_time(votes - 1) + 20e-9:.9g} 0 MAX_STEP")
-        names = [f"vote{cycle}" for cycle in range(votes)]
-        control += [f"meas tran {name} find v(outp) at={read_time(cycle):.9g}" for cycle, name in enumerate(names)]
-        figures = self.simulate("\n".join(control), names)
-        bits = [comparator.decision_bit(figures[name], self.vdd) for name in names]
+        """Decisions at zero input (plus a forced offset), trim common mode, HA.
+
+        The transient holds one more than half of votes, which settle the majority when they
+        agree; all of votes run only when they do not.
+        """
+        state = (code, forced, comparator.TRIM_CM, "ha")
+        bits = self.decisions([state] * (votes // 2 + 1))
+        if len(set(bits)) > 1:
+            bits = self.decisions([state] * votes)
         print(f"trim search: pin code {code}, votes {' '.join(map(str, bits))}", flush=True)
         return bits
 
@@ -118,16 +141,11 @@ class Bench:
         """One evaluation per (key, vid); settings maps key to (code, vcm, mode) or (code, vcm, mode, forced)."""
 
         def decide(points):
-            control, names = [], []
-            for index, (key, vid) in enumerate(points):
+            cycles = []
+            for key, vid in points:
                 code, vcm, mode, forced = (settings[key] + (0.0,))[:4]
-                name = f"point{index}"
-                control += point_commands(self.vdd, code, vid + forced, vcm, mode)
-                control += [f"tran {TIMESTEP} {read_time(0) + 20e-9:.9g} 0 MAX_STEP",
-                            f"meas tran {name} find v(outp) at={read_time(0):.9g}"]
-                names.append(name)
-            figures = self.simulate("\n".join(control), names)
-            return {point: comparator.decision_bit(figures[name], self.vdd) for point, name in zip(points, names)}
+                cycles.append((code, vid + forced, vcm, mode))
+            return dict(zip(points, self.decisions(cycles)))
 
         return decide
 

@@ -21,25 +21,35 @@ def array_word(pin_code):
 TABLE = tuple(array_word(code) for code in range(PIN_CODES))
 
 
-def majority(bits):
-    """Return the majority of an odd number of 0/1 decisions."""
+def majority(bits, votes=None):
+    """Return the majority of an odd number `votes` of 0/1 decisions (all of bits by default).
+
+    bits may stop short of votes once one value holds more than half of votes: the decisions
+    not taken can no longer change the majority.
+    """
     bits = list(bits)
-    if not bits or len(bits) % 2 == 0 or any(bit not in (0, 1) for bit in bits):
-        raise ValueError(f"need an odd number of 0/1 decisions, got {bits}")
-    return int(sum(bits) * 2 > len(bits))
+    votes = len(bits) if votes is None else votes
+    if votes < 1 or votes % 2 == 0 or not bits or len(bits) > votes or any(bit not in (0, 1) for bit in bits):
+        raise ValueError(f"need up to {votes} 0/1 decisions of an odd count, got {bits}")
+    ones = sum(bits)
+    if ones * 2 > votes:
+        return 1
+    if (len(bits) - ones) * 2 > votes:
+        return 0
+    raise ValueError(f"{len(bits)} decisions leave the majority of {votes} open: {bits}")
 
 
 def search_trim(decide, votes=7, codes=PIN_CODES):
     """Binary-search the pin code from majorities of raw decisions at zero input.
 
-    decide(code, votes) returns `votes` comparator decisions (1 means INP above INN)
-    with that code applied. The comparator decides 1 when Vid + Vos > 0, and a
+    decide(code, votes) returns up to `votes` comparator decisions (1 means INP above INN)
+    with that code applied, enough to settle their majority. The comparator decides 1 when Vid + Vos > 0, and a
     higher code lowers Vos, so a majority of 1 means the code is too low.
     """
     low, high = 0, codes - 1
     while low < high:
         middle = (low + high) // 2
-        if majority(decide(middle, votes)):
+        if majority(decide(middle, votes), votes):
             low = middle + 1
         else:
             high = middle

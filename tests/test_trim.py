@@ -122,4 +122,23 @@ def test_search_rejects_bad_votes():
     with pytest.raises(ValueError):
         search_trim(comparator(offset), votes=6)
     with pytest.raises(ValueError):
-        search_trim(lambda code, votes: [1] * (votes - 1))
+        search_trim(lambda code, votes: [1, 0] * (votes // 2))
+    with pytest.raises(ValueError):
+        search_trim(lambda code, votes: [1] * (votes + 1))
+
+
+@pytest.mark.parametrize("bits, result", [([1] * 4, 1), ([0] * 4, 0), ([1, 0, 1, 1, 1], 1), ([0, 1, 0, 1, 0, 0], 0)])
+def test_majority_of_seven_stops_once_decided(bits, result):
+    assert majority(bits, 7) == result
+    assert majority(reversed(bits), 7) == result
+
+
+@pytest.mark.parametrize("bits", [[1] * 3, [1, 0, 1, 1], [1, 0] * 3, [1] * 8, [1, 1, 1, 2]])
+def test_majority_of_seven_rejects_open_or_garbled_decisions(bits):
+    with pytest.raises(ValueError):
+        majority(bits, 7)
+
+
+def test_majority_rejects_an_even_vote_count():
+    with pytest.raises(ValueError):
+        majority([1, 1, 1], 6)

@@ -133,9 +133,25 @@ first-stage energy is 2.5 times the LA energy instead of 4. Both rows are listed
 ## Trim bench too slow for CI
 
 The first trim bench took about 5 minutes for each mismatch sample, 5 hours of CPU for the 60 samples of the
-two trim rows. The mismatch samples now measure only the four offsets that the rows need, the wide offsets
-at 0.2 mV resolution, the inputs settle for 0.5 us instead of 1.2 us, and the static mode and word inputs
-are driven through 1 kohm instead of stdcell buffers. A sample now takes about 2.2 minutes at tt.
+two trim rows. The mismatch samples now measure only the four offsets that the rows need, the inputs settle
+for 0.5 us instead of 1.2 us, and the static mode and word inputs are driven through 1 kohm instead of
+stdcell buffers. That brought a sample to about 2.2 minutes at tt, and the whole sign-off still took about
+42 minutes on 8 cores, over the 30 minutes that CI may take.
+
+Timing one bisection deck at tt showed that the operating point costs only 0.7 s of the 3 s of a decision:
+the rest is the transient, one time point per nanosecond under the 1 ns step limit. Three changes followed:
+
+- each run of the bisection and of the search holds all of its decisions as consecutive clock cycles of one
+  transient, the state of each set while the comparator is in reset, instead of one transient per decision;
+- the search stops after four agreeing decisions, which settle the majority of seven, and runs all seven only
+  when they disagree;
+- the step limit is 2 ns. With it, every offset of the nominal bench at ff_hot matched the 1 ns run within
+  the 0.05 mV resolution (`signoff sim signoff/suiva_sar.toml trim --corner ff_hot --samples 0`, run at both
+  limits); the wide offsets are bisected to 0.5 mV instead of 0.2 mV.
+
+A mismatch sample now takes about 86 s and the nominal bench at tt about 3.5 minutes, with the offsets of the
+old bench at tt repeated within the resolution (`signoff sim signoff/suiva_sar.toml trim --corner tt
+--samples 2`).
 
 ## Coarse outer trim steps leave a large residual
 
