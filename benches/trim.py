@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from suiva_sar import comparator, trim  # noqa: E402
+from suiva_sar import comparator, spice, trim  # noqa: E402
 
 VOTES = 7
 FINE = 0.05e-3
@@ -115,13 +115,13 @@ class Bench:
             deck = (f"{circuit}\n.control\nset num_threads=1\noption rshunt=1e12\n"
                     f"tran {TIMESTEP} {read_time(len(cycles) - 1) + 20e-9:.9g} 0 {step}\n{measures}\n.endc\n.end\n")
             try:
-                log = comparator.run_ngspice(deck, self.folder, f"trim{self.runs:02d}" + "_retry" * attempt)
+                log = spice.run_log(deck, self.folder, f"trim{self.runs:02d}" + "_retry" * attempt)
                 break
-            except comparator.TimestepTooSmall:
+            except spice.TimestepTooSmall:
                 if attempt:
                     raise
                 print(f"ngspice run {self.runs}: timestep too small, rerun at a step limit of {RETRY_STEP}", flush=True)
-        figures = comparator.parse_figures(log, names)
+        figures = spice.parse_figures(log, names)
         return [comparator.decision_bit(figures[name], self.vdd) for name in names]
 
     def votes(self, code, votes, forced=0.0):

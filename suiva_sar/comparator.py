@@ -1,71 +1,19 @@
 """Comparator bench helpers"""
 
-import os
-import re
-import subprocess
-from pathlib import Path
-
 from suiva_sar import trim
+from suiva_sar.spice import SimulationError
 
 STDCELL_SPICE = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # bench timing, s
 PERIOD = 1.0 / 600e3
 EVALUATE = PERIOD / 2
-CLOCK_EDGE = 10e-9
 INPUT_SETTLE = 0.5e-6
 READ_BEFORE_RESET = 5e-9
 
 # common modes of the trim search and of the first HA decision, V
 TRIM_CM = 0.001
 HA_FIRST_CM = 0.029
-
-_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-_FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({_NUMBER})\s*$")
-_FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                      r"unable to open|no such vector|failed!", re.I | re.M)
-
-
-class SimulationError(RuntimeError):
-    """An ngspice run that failed or left a figure unmeasured."""
-
-
-class TimestepTooSmall(SimulationError):
-    """A transient that gear could not continue."""
-
-
-def parse_figures(text, names=None):
-    """Read 'name = number' lines; every name in names must be found exactly as a number."""
-    figures = {}
-    for line in text.splitlines():
-        match = _FIGURE.match(line)
-        if match:
-            figures[match[1].lower()] = float(match[2])
-    missing = [name for name in names or [] if name.lower() not in figures]
-    if missing:
-        raise SimulationError(f"figures not found: {', '.join(missing)}")
-    return figures
-
-
-def run_ngspice(deck, folder, name):
-    """Run a deck in batch mode in folder and return its log; any ngspice failure raises."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"OMP_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if re.search(r"timestep too small", log, re.I):
-        raise TimestepTooSmall(f"ngspice stopped on {path}: timestep too small")
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exit code {done.returncode} on {path}")
-    failure = _FAILURE.search(log)
-    if failure:
-        raise SimulationError(f"ngspice failed on {path}: {failure[0].strip()}")
-    return log
-
 
 def decision_bit(volts, vdd):
     """Turn an output voltage into 0 or 1; a level between the rails means no decision."""

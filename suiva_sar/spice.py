@@ -7,12 +7,18 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
-FAILURE = re.compile(r"(?im)^\s*(error\b|.*timestep too small|.*simulation\(s\) aborted|.*measure .* failed)")
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({_NUMBER})\s*$")
+_FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                      r"unable to open|no such vector|failed!|measure .* failed", re.I | re.M)
 
 
 class SimulationError(RuntimeError):
-    pass
+    """An ngspice run that failed or left a figure unmeasured."""
+
+
+class TimestepTooSmall(SimulationError):
+    """A transient that gear could not continue."""
 
 
 def signoff_environment():
@@ -29,26 +35,42 @@ def signoff_environment():
     return header, netlist, folder
 
 
-def run(deck_text, folder, name, timeout_runs=None):
-    """Run one deck in its own folder and return {figure: value}; any ngspice error raises."""
+def parse_figures(text, names=None):
+    """Read 'name = number' lines; every name in names must be found exactly as a number."""
+    figures = {}
+    for line in text.splitlines():
+        match = _FIGURE.match(line)
+        if match:
+            figures[match[1].lower()] = float(match[2])
+    missing = [name for name in names or [] if name.lower() not in figures]
+    if missing:
+        raise SimulationError(f"figures not found: {', '.join(missing)}")
+    return figures
+
+
+def run_log(deck, folder, name):
+    """Run a deck in batch mode in folder and return its log; any ngspice failure raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                           env=os.environ | {"OMP_NUM_THREADS": "1"})
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    failed = FAILURE.search(log)
-    if done.returncode != 0 or failed:
-        cause = failed.group(0).strip() if failed else f"exit code {done.returncode}"
-        raise SimulationError(f"{deck}: {cause}")
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1).lower()] = float(match.group(2))
-    return figures
+    if re.search(r"timestep too small", log, re.I):
+        raise TimestepTooSmall(f"ngspice stopped on {path}: timestep too small")
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exit code {done.returncode} on {path}")
+    failure = _FAILURE.search(log)
+    if failure:
+        raise SimulationError(f"ngspice failed on {path}: {failure[0].strip()}")
+    return log
+
+
+def run(deck, folder, name, names=None):
+    """Run one deck in its own folder and return {figure: value}; names must all be measured."""
+    return parse_figures(run_log(deck, folder, name), names)
 
 
 def link_cosim(folder):

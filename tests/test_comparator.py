@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from suiva_sar import comparator, trim
+from suiva_sar import comparator, spice, trim
 
 CASES = Path(__file__).parent / "cases"
 
@@ -23,7 +23,7 @@ def synthetic(offsets, calls=None):
 
 # figure parsing
 def test_parse_reads_measured_votes():
-    figures = comparator.parse_figures((CASES / "comparator_votes.log").read_text(),
+    figures = spice.parse_figures((CASES / "comparator_votes.log").read_text(),
                                        [f"vote{index}" for index in range(7)])
     assert figures["vote0"] == pytest.approx(1.199998)
     assert figures["vote2"] == pytest.approx(2.51487e-7)
@@ -32,11 +32,11 @@ def test_parse_reads_measured_votes():
 def test_parse_rejects_missing_and_garbled():
     text = (CASES / "comparator_votes.log").read_text()
     with pytest.raises(comparator.SimulationError):
-        comparator.parse_figures(text, ["vote7"])
+        spice.parse_figures(text, ["vote7"])
     with pytest.raises(comparator.SimulationError):
-        comparator.parse_figures(text, ["garbled"])
+        spice.parse_figures(text, ["garbled"])
     with pytest.raises(comparator.SimulationError):
-        comparator.parse_figures(text, ["point0"])
+        spice.parse_figures(text, ["point0"])
 
 
 def test_decision_levels():
@@ -167,19 +167,19 @@ needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngsp
 @needs_ngspice
 def test_run_reads_a_divider(tmp_path):
     deck = "* divider\nV1 a 0 1.2\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nlet out = v(b)\necho \"out = $&out\"\n.endc\n.end\n"
-    log = comparator.run_ngspice(deck, tmp_path, "divider")
-    assert comparator.parse_figures(log, ["out"])["out"] == pytest.approx(0.9)
+    log = spice.run_log(deck, tmp_path, "divider")
+    assert spice.parse_figures(log, ["out"])["out"] == pytest.approx(0.9)
 
 
 @needs_ngspice
 def test_run_fails_on_a_broken_deck(tmp_path):
     deck = "* broken\nV1 a 0 1.2\nR1 a b nokit\n.control\nop\n.endc\n.end\n"
     with pytest.raises(comparator.SimulationError):
-        comparator.run_ngspice(deck, tmp_path, "broken")
+        spice.run_log(deck, tmp_path, "broken")
 
 
 @needs_ngspice
 def test_run_reports_a_stalled_transient(tmp_path):
     deck = "* stalled\nV1 a 0 1\nR1 a 0 1k\n.control\necho \"doAnalyses: TRAN:  Timestep too small; time = 1e-06\"\n.endc\n.end\n"
-    with pytest.raises(comparator.TimestepTooSmall):
-        comparator.run_ngspice(deck, tmp_path, "stalled")
+    with pytest.raises(spice.TimestepTooSmall):
+        spice.run_log(deck, tmp_path, "stalled")

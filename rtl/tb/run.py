@@ -32,7 +32,7 @@ def write_expected_table(workdir):
 def build(bench, workdir, source=RTL / "sar_logic.sv", include=RTL):
     """Compile one testbench with the logic and return the vvp file."""
     output = workdir / f"{bench}.vvp"
-    command = ["iverilog", "-g2012", "-Wall", "-I", str(include), "-o", str(output),
+    command = ["iverilog", "-g2012", "-Wall", "-I", str(include), "-I", str(RTL / "tb"), "-o", str(output),
                str(source), str(RTL / "tb" / f"{bench}.sv")]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:

@@ -20,29 +20,7 @@ module tb_frame;
   logic        rst_n = 1'b0;
   logic [4:0]  trim = 5'd16;
   logic        cmp = 1'b0;
-  logic [9:0]  d;
-  logic        done;
-  logic        cmp_out;
-  logic        track;
-  logic        track_n;
-  logic [10:1] sw_p;
-  logic [10:1] sw_n;
-  logic        clkc;
-  logic        mode;
-  logic [6:0]  trim_word;
-
-  sar_logic dut (
-      .clk(clk), .sample(sample), .rst_n(rst_n), .trim(trim), .cmp(cmp),
-      .d(d), .done(done), .cmp_out(cmp_out), .track(track), .track_n(track_n),
-      .sw_p(sw_p), .sw_n(sw_n), .clkc(clkc), .mode(mode), .trim_word(trim_word)
-  );
-
-  int failures = 0;
-
-  task automatic fail(input string message);
-    failures++;
-    $display("FAIL at %0.3f ns: %s", $realtime, message);
-  endtask
+  `include "dut.svh"
 
   always #(HALF_PERIOD) clk = !clk;
 
