@@ -1,11 +1,12 @@
 * converter frame stimulus
 
-* The including deck sets vid (differential input, V), t0..t4 (TRIM bits) and
-* includes the blocks. CLK rises at 0.833 us + n x 1.667 us; r0 of the first
-* frame is at 2.5 us and its result is valid from r12 = 22.5 us. Decks start
-* with uic from all nodes at 0 V, under reset, because the operating point of the
-* whole converter with the logic's undefined outputs does not converge.
-.param tclk=1.66667u tedge=5n vcm=0.5
+* The including deck sets t0..t4 (TRIM bits), includes the blocks and drives the
+* input sources vsrcp and vsrcn (nodes srcp, srcn) and the SAMPLE source (node
+* samplesrc). CLK rises at 0.833 us + n x 1.667 us; SAMPLE first rises at 1.667 us,
+* so r0 of the first frame is at 2.5 us and its result is valid from r12 = 22.5 us.
+* Decks start with uic from all nodes at 0 V, under reset, because the operating
+* point of the whole converter with the logic's undefined outputs does not converge.
+.param tclk=1.66667u tedge=5n
 
 * supplies
 vvdda vdda 0 {vdd}
@@ -13,14 +14,11 @@ vvddd vddd 0 {vdd}
 vvref vref 0 {vref}
 
 * differential input through the 10 kohm source of each side
-vsrcp srcp 0 {vcm+vid/2}
-vsrcn srcn 0 {vcm-vid/2}
 rsrcp srcp vip 10k
 rsrcn srcn vin 10k
 
 * clock, sample and reset with real edges
 vclk clksrc 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
-vsample samplesrc 0 pulse(0 {vdd} {tclk} {tedge} {tedge} {tclk-tedge} {12*tclk})
 vrst rstsrc 0 pwl(0 0 1.2u 0 {1.2u+tedge} {vdd})
 rclk clksrc clk 100
 rsample samplesrc sample 100

@@ -37,19 +37,20 @@ def read_inputs(path=CASES):
     return inputs
 
 
-def converter_deck(header, netlist, cosim_path, vid, trim_code):
+def converter_deck(header, netlist, cosim_path, title, stimulus, trim_code, stop, measures):
+    """Whole-converter deck: the blocks, the logic through d_cosim, the frame include and the stimulus."""
     bits = " ".join(f"t{bit}={(trim_code >> bit) & 1}" for bit in range(5))
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    measures = "\n".join(f".meas tran bit{bit} find v(d{bit}) at={RESULT_AT}" for bit in range(10))
-    return f"""* converter at {vid * 1e3:.1f} mV
+    return f"""* {title}
 .include {header}
 .include {netlist}
 .include {stdcells}
 {spice.project_file("spice/sar_logic_io.sp", cosim_path)}
 .include {ROOT}/spice/suiva_sar.sp
-.param vid={vid} {bits}
+.param {bits}
 .include {ROOT}/benches/converter_frame.inc
-.tran 5n {STOP} uic
+{stimulus}
+.tran 5n {stop:.9g} uic
 {measures}
 .control
 set num_threads=1
@@ -58,11 +59,21 @@ set num_threads=1
 """
 
 
+def frame_deck(header, netlist, cosim_path, vid, trim_code):
+    """One conversion of a DC input at 0.5 V common mode."""
+    stimulus = f"""vsrcp srcp 0 {0.5 + vid / 2:.9g}
+vsrcn srcn 0 {0.5 - vid / 2:.9g}
+vsample samplesrc 0 pulse(0 {{vdd}} {{tclk}} {{tedge}} {{tedge}} {{tclk-tedge}} {{12*tclk}})"""
+    measures = "\n".join(f".meas tran bit{bit} find v(d{bit}) at={RESULT_AT}" for bit in range(10))
+    return converter_deck(header, netlist, cosim_path, f"converter at {vid * 1e3:.1f} mV", stimulus, trim_code,
+                          STOP, measures)
+
+
 def convert(header, netlist, folder, index, vid, trim_code, vdd):
     run_folder = folder / f"input{index}"
     run_folder.mkdir(parents=True, exist_ok=True)
     cosim_path = spice.link_cosim(run_folder)
-    figures = spice.run(converter_deck(header, netlist, cosim_path, vid, trim_code), run_folder, "converter")
+    figures = spice.run(frame_deck(header, netlist, cosim_path, vid, trim_code), run_folder, "converter")
     bits = []
     for bit in range(10):
         level = figures.get(f"bit{bit}")

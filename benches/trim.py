@@ -32,7 +32,6 @@ RETRY_STEP = "0.7n"
 
 # Each cycle's state is set in the reset phase before it, this long after the previous read.
 CHANGE_AFTER_READ = 15e-9
-RAMP = 5e-9
 
 
 def read_time(cycle):
@@ -40,15 +39,8 @@ def read_time(cycle):
 
 
 def held(levels):
-    """Source value that holds levels[c] through cycle c, stepping in the reset phase before each change."""
-    if len(set(levels)) == 1:
-        return f"{levels[0]:.9g}"
-    points = [(0.0, levels[0])]
-    for cycle in range(1, len(levels)):
-        if levels[cycle] != levels[cycle - 1]:
-            start = read_time(cycle - 1) + CHANGE_AFTER_READ
-            points += [(start, levels[cycle - 1]), (start + RAMP, levels[cycle])]
-    return "pwl(" + " ".join(f"{time:.9g} {level:.9g}" for time, level in points) + ")"
+    """Source value of levels[c] through cycle c, changing while the comparator is in reset."""
+    return spice.held(levels, lambda cycle: read_time(cycle - 1) + CHANGE_AFTER_READ)
 
 
 def bench_circuit(header, netlist, vdd, cycles):

@@ -90,17 +90,22 @@ found.
        comparator in HA and clocks it in every period, and CMP follows its decision. The tester drives both
        inputs to 1 mV and searches as usual.
      - Icarus testbench ``tb_tester`` (switches closed, HA, one evaluation per period, a normal frame after
-       release). The benches still search on the comparator with its array load, not through the pins of
-       the whole converter, which is listed as open.
+       release), and the ``pin_trim`` bench: the whole converter as transistors with its logic in the tester
+       state, the search on TRIM[4:0] from CMP with both inputs at 1 mV, then the offset left at the found
+       code bisected through the pins, row ``pin_offset_trimmed``. At tt it finds code 16, as the
+       comparator bench does, and leaves 0.33 mV (``signoff sim signoff/suiva_sar.toml pin_trim --corner
+       tt``).
    * - DR-10
      - A sign-only search leaves up to one trim step, and the steps toward the ends of the table are coarse,
-       so a part with an untrimmed offset of about 25 mV can keep more than 1.5 mV after trim. The 20
-       mismatch seeds use only the fine steps near zero and cannot show it.
+       so a part with an untrimmed offset of about 25 mV can keep more than 1.5 mV after trim. Mismatch
+       seeds that stay near zero use only the fine steps and cannot show it.
      - serious
      - Not fixed yet. Equal steps with a half-step shift of the array word during the search would leave at
        most half a step either way, but equal steps wide enough for ±30 mV at ss_cold are about 2.7 mV at
        tt, which breaks the project's row on the step near zero (at most 1.2 mV); keeping fine steps near
        zero needs half-unit shifts, so a half-unit part in the array as well.
      - ``trim`` bench, row ``trim_forced_residual``: the search with +30 and -30 mV forced onto the input
-       leaves 13.6 mV at tt (``signoff sim signoff/suiva_sar.toml trim --corner tt --samples 0``). Listed
-       as open.
+       leaves 13.6 mV at tt (``signoff sim signoff/suiva_sar.toml trim --corner tt --samples 0``). The
+       mismatch samples show it too at ff_hot, where the untrimmed offset spreads to a sigma of 10.3 mV and
+       5 of 20 samples keep more than 1.5 mV, up to 4.29 mV (row ``offset_trimmed``, ``signoff sim
+       signoff/suiva_sar.toml trim --corner ff_hot``). Both rows are listed as open.

@@ -73,6 +73,18 @@ def run(deck, folder, name, names=None):
     return parse_figures(run_log(deck, folder, name), names)
 
 
+def held(levels, change_at, ramp=5e-9):
+    """Source value that holds levels[c] through clock cycle c; change_at(c) is when cycle c's level starts."""
+    if len(set(levels)) == 1:
+        return f"{levels[0]:.9g}"
+    points = [(0.0, levels[0])]
+    for cycle in range(1, len(levels)):
+        if levels[cycle] != levels[cycle - 1]:
+            start = change_at(cycle)
+            points += [(start, levels[cycle - 1]), (start + ramp, levels[cycle])]
+    return "pwl(" + " ".join(f"{time:.9g} {level:.9g}" for time, level in points) + ")"
+
+
 def link_cosim(folder):
     """Link the logic's compiled Icarus image into the run folder under a lower-case name."""
     image = ROOT / "build" / "rtl" / "sar_logic.vvp"

@@ -1,0 +1,24 @@
+"""Tests of the stepped sources of the command benches"""
+
+import pytest
+
+from suiva_sar import spice
+
+
+def test_held_level_is_a_plain_value():
+    assert spice.held([0.25, 0.25, 0.25], lambda cycle: cycle * 1e-6) == "0.25"
+
+
+def test_held_levels_step_at_their_cycle_with_the_ramp():
+    text = spice.held([0.1, 0.1, 0.3, 0.2], lambda cycle: cycle * 1e-6, ramp=5e-9)
+    assert text == "pwl(0 0.1 2e-06 0.1 2.005e-06 0.3 3e-06 0.3 3.005e-06 0.2)"
+
+
+def test_held_levels_in_the_other_order():
+    text = spice.held([0.2, 0.3, 0.1, 0.1], lambda cycle: cycle * 1e-6, ramp=5e-9)
+    assert text == "pwl(0 0.2 1e-06 0.2 1.005e-06 0.3 2e-06 0.3 2.005e-06 0.1)"
+
+
+def test_held_rejects_no_levels():
+    with pytest.raises(IndexError):
+        spice.held([], lambda cycle: cycle * 1e-6)

@@ -70,7 +70,8 @@ Hold SAMPLE high for more than one period to enter the tester state. The samplin
 with every bottom plate at VREF, the comparator is in HA and evaluates once in every period, and CMP gives its
 decision. Drive both inputs to 1 mV, and binary-search TRIM (five steps) from the majority of seven CMP
 decisions at each code: a majority of 1 means the code is too low. `suiva_sar.trim.search_trim` is the search
-that the benches run.
+that the benches run: the `trim` bench on the comparator with its array load, and the `pin_trim` bench through
+the pins of the whole converter in the tester state.
 
 ## Building and testing
 

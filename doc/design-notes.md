@@ -135,8 +135,8 @@ first-stage energy is 2.5 times the LA energy instead of 4. Both rows are listed
 The first trim bench took about 5 minutes for each mismatch sample, 5 hours of CPU for the 60 samples of the
 two trim rows. The mismatch samples now measure only the four offsets that the rows need, the inputs settle
 for 0.5 us instead of 1.2 us, and the static mode and word inputs are driven through 1 kohm instead of
-stdcell buffers. That brought a sample to about 2.2 minutes at tt, and the whole sign-off still took about
-42 minutes on 8 cores, over the 30 minutes that CI may take.
+stdcell buffers. That brought a sample to about 2.2 minutes at tt, but a whole sign-off on 8 cores was still
+running after 40 minutes, over the 30 minutes that CI may take.
 
 Timing one bisection deck at tt showed that the operating point costs only 0.7 s of the 3 s of a decision:
 the rest is the transient, one time point per nanosecond under the 1 ns step limit. Three changes followed:
@@ -153,6 +153,10 @@ A mismatch sample now takes about 86 s and the nominal bench at tt about 3.5 min
 old bench at tt repeated within the resolution (`signoff sim signoff/suiva_sar.toml trim --corner tt
 --samples 2`).
 
+The converter transient of one DC input is the longest single run: 92 to 104 s of ngspice time per input,
+with eight inputs running at once on 8 cores (`signoff sim signoff/suiva_sar.toml dc_codes --corner
+ss_cold`, and the same at ff_hot). The dc_codes bench of one corner takes about 6 minutes.
+
 ## Coarse outer trim steps leave a large residual
 
 The trim table grows its steps toward the ends (1 unit near zero, then 25 and 38 units between the last
@@ -165,3 +169,22 @@ Equal steps with a half-step shift of the array word during the search would lea
 but steps wide enough to reach 30 mV at ss_cold are about 2.7 mV at tt, over the project's 1.2 mV row on the
 step near zero. Keeping a few 1-unit steps near zero with 4-unit steps outside needs half-unit shifts, so the
 array would need a half-unit least significant part. Neither is built.
+
+## Untrimmed offset spreads at ff_hot
+
+Over the 20 mismatch samples the untrimmed offset has a sigma of 1.6 mV at ss_cold but 10.3 mV at ff_hot,
+from -23.4 to +15.6 mV. Offsets that large fall on the coarse outer steps of the trim table, so the sign-only
+search leaves up to 4.29 mV (sample 16), and 5 of the 20 samples miss the 1.5 mV of `offset_trimmed` at
+ff_hot; ss_cold stays under 0.49 mV. (Run: `signoff sim signoff/suiva_sar.toml trim --corner ff_hot`, and
+the same at ss_cold.) The nominal search through the pins leaves 0.23 to 0.33 mV at the three corners
+(`pin_trim` bench), so the tester state itself is not the cause.
+
+Sample 16 alone, bisected at code 16 in HA on the comparator bench with its corner files edited: -23.5 mV at
+70 C and -6.8 mV at 27 C, -27.0 mV at 1.2 V, and -8.8 mV in LA. With the PMOS mismatch parameters set to
+zero it reads -9.0 mV at 70 C and -3.5 mV at 27 C; with the NMOS ones at zero, +1.3 mV. The parts do not add
+up, so the device draws may not stay the same when a group is zeroed, and these runs only show that the
+NMOS side of the comparator and the temperature dominate. By hand estimate, the first-stage gain
+(gm/I) x V_trip is only about 5 to 8 at ff_hot, so the latch's NMOS mismatch is referred to the input with
+little division; this is not yet simulated. Larger latch devices would cost LA
+energy and power, which are already over the comparator's own budgets; no fix is built yet, and the row is
+listed as open.
