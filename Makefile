@@ -34,11 +34,12 @@ convert: rtl
 	signoff sim $(CONFIG) dc_codes --corner $(CORNER)
 	@grep -A8 'input mV' build/signoff/suiva_sar.sim.dc_codes/spec/dc_codes/$(CORNER)/command.log
 
-# unit tests, then the whole sign-off
+# unit tests and the whole sign-off, side by side; each prints when it ends
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-check: test signoff
+check: rtl
+	$(MAKE) -j2 --output-sync=target test signoff
 
 signoff: rtl
 	signoff run $(CONFIG)

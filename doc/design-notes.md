@@ -188,3 +188,13 @@ NMOS side of the comparator and the temperature dominate. By hand estimate, the 
 little division; this is not yet simulated. Larger latch devices would cost LA
 energy and power, which are already over the comparator's own budgets; no fix is built yet, and the row is
 listed as open.
+
+## Mode-capacitor slip not caught
+
+The planted fault that drives the mode capacitors' ground switches from the inverted mode signal was meant
+to fail `energy_ratio`, but it moves LA over HA only from 0.478 to 0.565 at tt, under the 0.6 limit, and LA
+first-stage energy only from 221 to 267 fJ. The two 17 fF mode capacitors are a small part of the HA load;
+most of it is the HA trim parts behind the HA switches. The fault stays in and is listed as a miss. A second
+planted fault drives the HA switches from the inverted mode signal; it takes LA over HA to 1.68 and fails
+`energy_ratio`. (Runs: the faults check of `signoff run signoff/suiva_sar.toml`, in CI and with
+`--only faults`.)
