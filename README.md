@@ -30,7 +30,45 @@ Each figure comes from the run named beside it. Figures marked schematic are fro
 junction areas and estimated wire loads. The comparator core is not drawn yet, so no figure comes from an
 extracted layout.
 
-RESULTS_TABLE
+Run CI 2892bfb is `.ci/run` on a clean clone of commit 2892bfb on 2026-12-25: `signoff run
+signoff/suiva_sar.toml`, whose verdict was SIGNOFF OPEN with only the items of `signoff/pending` open, in 27
+minutes on 8 cores with the unit tests beside it. The table is copied from its
+`build/signoff/suiva_sar/spec/table.md`; Worst is the value nearest its limit, or over it, over every corner
+and mismatch sample that the row runs. Rows missed and rows not measured are listed in `signoff/pending`
+with their reasons, except the stretch row `sndr_stretch`, which signoff notes but does not judge.
+
+| Row | What | Limit | Worst | Unit | Where | Status | Run |
+|---|---|---|---|---|---|---|---|
+| `dc_codes_typ` | eight DC inputs after trim, two on redundancy boundaries; whole converter as transistors | at most 1 | 0 | LSB | tt | met on the schematic | CI 2892bfb |
+| `dc_codes_corners` | eight DC inputs after trim at every corner; whole converter as transistors | at most 2 | 1 | LSB | ff_hot | met on the schematic | CI 2892bfb |
+| `power` | VDDA plus VREF power at 50 kS/s; whole converter as transistors | at most 1 | 0.5173 | uW | tt | met on the schematic | CI 2892bfb |
+| `offset_trimmed` | comparator offset after the tester's trim search; extracted layout | at most 1.5 | 4.2891 | mV | ff_hot sample 16 | missed on the schematic | CI 2892bfb |
+| `trim_reach` | untrimmed offset that the trim can cancel, either sign; extracted layout | at least 30 | 37.266 | mV | ss_cold sample 2 | met on the schematic | CI 2892bfb |
+| `noise_ha` | high-accuracy mode input-referred noise, estimated from .noise; extracted layout | at most 0.5 | 0.17882 | mV rms | ff_hot | met on the schematic | CI 2892bfb |
+| `energy_ratio` | low-accuracy over high-accuracy energy per decision; extracted layout | at most 0.6 | 0.47776 |  | tt | met on the schematic | CI 2892bfb |
+| `sndr` | SNDR near Nyquist with capacitor mismatch and the offset shift between modes; model | at least 56 | - | dB | - | not measured | CI 2892bfb |
+| `sndr_stretch` | stretch goal; model | at least 59 | - | dB | - | not measured (stretch) | CI 2892bfb |
+| `model_agrees` | model codes against transistor codes on the eight DC inputs | at most 1 | - | LSB | - | not measured | CI 2892bfb |
+| `logic_bench` | self-checking logic bench around the model, Icarus | at most 0 | 0 |  | tt | met | CI 2892bfb |
+| `logic_reset` | outputs still unknown after reset, Icarus | at most 0 | 0 |  | tt | met | CI 2892bfb |
+| `flow_violations` | routing violations after the stock OpenROAD flow | at most 0 | - |  | - | not measured | CI 2892bfb |
+| `flow_setup` | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | - | ns | - | not measured | CI 2892bfb |
+| `flow_hold` | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | - | ns | - | not measured | CI 2892bfb |
+| `flow_derate` | on-chip variation derate applied by the flow script, early and late | at least 5 | - | % | - | not measured | CI 2892bfb |
+| `sampling_ron` | on-resistance variation over 0 to 1 V; switch alone | at most 600 | 182.26 | ohm | ss_cold | met on the schematic | CI 2892bfb |
+| `sampling_droop` | differential hold droop over 18 us at +899.4 mV; switch with its arrays | at most 0.5 | 0.029023 | LSB | ff_hot | met on the schematic | CI 2892bfb |
+| `noise_la` | low-energy mode input-referred noise, estimated from .noise | at most 0.6 | 0.25417 | mV rms | ff_hot | met on the schematic | CI 2892bfb |
+| `pair_gm_id_1mv` | gm/I of the input pair at 1 mV common mode, weak inversion | at least 15 | 24.014 | 1/V | ff_hot | met on the schematic | CI 2892bfb |
+| `pair_gm_id_500mv` | gm/I of the input pair at 0.5 V common mode, weak inversion | at least 15 | 25.009 | 1/V | ff_hot | met on the schematic | CI 2892bfb |
+| `trim_step_zero` | offset step between the two codes around zero, across the array's largest carry | at least 0, at most 1.2 | 0.70312 | mV | ff_hot | met on the schematic | CI 2892bfb |
+| `trim_forced_residual` | offset left by the tester's search with +30 and -30 mV forced onto the input, worse sign | at most 1.5 | 19.094 | mV | ff_hot | missed on the schematic | CI 2892bfb |
+| `pin_offset_trimmed` | offset after the tester's search through the pins, read from CMP; whole converter in the tester state | at most 1.5 | 0.32812 | mV | tt | met on the schematic | CI 2892bfb |
+| `ha_offset_shift` | HA offset at 29 mV common mode against 1 mV, trimmed | at least -2, at most 2 | 0 | mV | tt | met on the schematic | CI 2892bfb |
+| `la_ha_offset` | LA offset minus HA offset after trim | at least -8, at most 8 | 0.046875 | mV | tt | met on the schematic | CI 2892bfb |
+| `energy_ratio_budget` | LA over HA energy per decision, the project's own budget | at most 0.45 | 0.47776 |  | tt | missed on the schematic | CI 2892bfb |
+| `latch_energy` | latch, SR latch and clock energy over the LA first-stage energy | at most 1.2 | 0.56049 |  | tt | met on the schematic | CI 2892bfb |
+| `comparator_power` | comparator power at 50 kS/s, five LA and six HA decisions | at most 250 | 302.4 | nW | tt | missed on the schematic | CI 2892bfb |
+| `decision_time` | decision at 0.49 mV and 0.5 V common mode | at most 600 | 239.91 | ns | ss_cold | met on the schematic | CI 2892bfb |
 
 ## Using the macro
 
