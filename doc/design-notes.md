@@ -157,6 +157,11 @@ The converter transient of one DC input is the longest single run: 92 to 104 s o
 with eight inputs running at once on 8 cores (`signoff sim signoff/suiva_sar.toml dc_codes --corner
 ss_cold`, and the same at ff_hot). The dc_codes bench of one corner takes about 6 minutes.
 
+With these changes `.ci/run` on a clean clone took 29.6 minutes with the unit tests run before the sign-off
+(commit 3739c36), and 27.0 minutes with the unit tests run beside it (commit 2892bfb); the sign-off itself
+took 24.9 and 26.4 minutes. The trim benches of the three nominal corners and the pin search, which start
+after the mismatch samples, end the run.
+
 ## Coarse outer trim steps leave a large residual
 
 The trim table grows its steps toward the ends (1 unit near zero, then 25 and 38 units between the last
