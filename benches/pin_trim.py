@@ -69,10 +69,8 @@ vsample samplesrc 0 pwl(0 0 {{tclk}} 0 {{tclk+tedge}} {{vdd}})"""
         return [comparator.decision_bit(figures[name], self.vdd) for name in names]
 
     def votes(self, code, votes):
-        """The tester's decisions at zero input; four agreeing settle the majority of seven."""
-        bits = self.decisions(code, [0.0] * (votes // 2 + 1))
-        if len(set(bits)) > 1:
-            bits = self.decisions(code, [0.0] * votes)
+        """The tester's decisions at zero input, one converter run a try."""
+        bits = trim.settled_votes(lambda count: self.decisions(code, [0.0] * count), votes)
         print(f"pin search: TRIM {code}, CMP {' '.join(map(str, bits))}", flush=True)
         return bits
 

@@ -117,15 +117,9 @@ class Bench:
         return [comparator.decision_bit(figures[name], self.vdd) for name in names]
 
     def votes(self, code, votes, forced=0.0):
-        """Decisions at zero input (plus a forced offset), trim common mode, HA.
-
-        The transient holds one more than half of votes, which settle the majority when they
-        agree; all of votes run only when they do not.
-        """
+        """Decisions at zero input (plus a forced offset), trim common mode, HA, one transient a try."""
         state = (code, forced, comparator.TRIM_CM, "ha")
-        bits = self.decisions([state] * (votes // 2 + 1))
-        if len(set(bits)) > 1:
-            bits = self.decisions([state] * votes)
+        bits = trim.settled_votes(lambda count: self.decisions([state] * count), votes)
         print(f"trim search: pin code {code}, votes {' '.join(map(str, bits))}", flush=True)
         return bits
 

@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({_NUMBER})\s*$")
-_FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+# "timestep too small" is caught first, as TimestepTooSmall.
+_FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|"
                       r"unable to open|no such vector|failed!|measure .* failed", re.I | re.M)
 
 

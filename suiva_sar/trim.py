@@ -39,6 +39,18 @@ def majority(bits, votes=None):
     raise ValueError(f"{len(bits)} decisions leave the majority of {votes} open: {bits}")
 
 
+def settled_votes(decisions, votes):
+    """Raw decisions enough for the majority of an odd number `votes` of them.
+
+    decisions(count) returns count consecutive decisions. One more than half of votes settle the
+    majority when they agree; all of votes are taken only when they do not.
+    """
+    bits = decisions(votes // 2 + 1)
+    if len(set(bits)) > 1:
+        bits = decisions(votes)
+    return bits
+
+
 def search_trim(decide, votes=7, codes=PIN_CODES):
     """Binary-search the pin code from majorities of raw decisions at zero input.
 

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from suiva_sar.trim import ARRAY_BITS, PIN_CODES, TABLE, array_word, majority, search_trim
+from suiva_sar.trim import ARRAY_BITS, PIN_CODES, TABLE, array_word, majority, search_trim, settled_votes
 
 REACH_V = 33e-3
 TOP_WORD = 2**ARRAY_BITS - 1
@@ -142,3 +142,17 @@ def test_majority_of_seven_rejects_open_or_garbled_decisions(bits):
 def test_majority_rejects_an_even_vote_count():
     with pytest.raises(ValueError):
         majority([1, 1, 1], 6)
+
+
+@pytest.mark.parametrize("first, result", [([1, 1, 1, 1], [4]), ([0, 0, 0, 0], [4]), ([1, 0, 1, 1], [4, 7])])
+def test_settled_votes_take_all_seven_only_when_the_first_four_disagree(first, result):
+    counts = []
+
+    def decisions(count):
+        counts.append(count)
+        return (first + [1, 1, 1])[:count]
+
+    bits = settled_votes(decisions, 7)
+    assert counts == result
+    assert len(bits) == counts[-1]
+    assert majority(bits, 7) == 1 - (first == [0, 0, 0, 0])
