@@ -1,10 +1,13 @@
 # suiva-sar
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/suiva_sar.toml
+# passives against transistors, for the crossings only
+CROSSINGS := benches/crossings.toml
 CORNER ?= tt
 
-.PHONY: all rtl logic-tb cdac trim-table convert test check signoff crossings clean
+.PHONY: all rtl logic-tb cdac trim-table convert test check signoff crossings power-scan clean layout layout-rules layout-png extracted
 
 all: rtl
 
@@ -29,8 +32,38 @@ cdac:
 
 trim-table: rtl/trim_table.svh
 
+# residual after the trim search over forced offsets of -30 to +30 mV, nominal comparator, outside CI
+# signoff exits 1 because the sweep prints none of the trim rows' figures, so the target checks
+# instead that both corners printed their worst residual.
+trim-sweep: rtl extracted
+	-TRIM_SWEEP=1 signoff sim $(CONFIG) trim --corner ss_cold,ff_hot --samples 0 -j 2 --out build/trim-sweep
+	@grep -h "^trim bench\|^sweep" build/trim-sweep/spec/trim/*/command.log
+	@test "$$(grep -l '^sweep_residual_mv = ' build/trim-sweep/spec/trim/*/command.log | wc -l)" -eq 2
+
+# comparator core layout from the kit's PCells, its own rule checks and its picture
+layout: build/gds/comparator.gds
+
+build/gds/comparator.gds: layout/comparator.py
+	$(KLAYOUT_PYTHON) layout/comparator.py $@
+
+# extracted core, parallel fingers merged into multi-finger devices
+# Magic gives every trim finger its own device, which made the benches ten to twenty times slower.
+extracted: build/extracted/comparator_merged.spice
+
+build/extracted/comparator_merged.spice: build/gds/comparator.gds layout/merge_fingers.py
+	signoff extract signoff/comparator.toml comparator
+	$(PYTHON) layout/merge_fingers.py build/extracted/comparator.spice $@
+
+layout-rules: layout
+	$(KLAYOUT_PYTHON) layout/rules.py build/gds/comparator.gds
+
+layout-png: doc/comparator_layout.png
+
+doc/comparator_layout.png: build/gds/comparator.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/comparator.gds $@
+
 # transistor converter on the eight DC inputs
-convert: rtl
+convert: rtl extracted
 	signoff sim $(CONFIG) dc_codes --corner $(CORNER)
 	@grep -A8 'input mV' build/signoff/suiva_sar.sim.dc_codes/spec/dc_codes/$(CORNER)/command.log
 
@@ -38,20 +71,31 @@ convert: rtl
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-check: rtl
-	$(MAKE) -j2 --output-sync=target test signoff
+check: rtl layout extracted
+	$(MAKE) -j2 --output-sync=target test signoff layout-rules
 
-signoff: rtl
+signoff: rtl layout extracted
 	signoff run $(CONFIG)
+	signoff run signoff/comparator.toml
 
 # block benches at the crossings of the specification's ranges
-crossings: rtl
-	signoff sim $(CONFIG) sampling --corner ss_cold --at vdd=1.32
-	signoff sim $(CONFIG) sampling --corner ff_hot --at vdd=1.08
-	signoff sim $(CONFIG) noise --corner ss_cold --at vdd=1.32
-	signoff sim $(CONFIG) noise --corner ff_hot --at vdd=1.08
-	signoff sim $(CONFIG) energy --corner ss_cold --at vdd=1.32
-	signoff sim $(CONFIG) energy --corner ff_hot --at vdd=1.08
+crossings: rtl extracted
+	signoff sim $(CONFIG) sampling --corner ss_cold --at vdd=1.32 --out build/crossings/sampling_ss_cold_1v32
+	signoff sim $(CONFIG) sampling --corner ff_hot --at vdd=1.08 --out build/crossings/sampling_ff_hot_1v08
+	signoff sim $(CONFIG) noise --corner ss_cold --at vdd=1.32 --out build/crossings/noise_ss_cold_1v32
+	signoff sim $(CONFIG) noise --corner ff_hot --at vdd=1.08 --out build/crossings/noise_ff_hot_1v08
+	signoff sim $(CONFIG) energy --corner ss_cold --at vdd=1.32 --out build/crossings/energy_ss_cold_1v32
+	signoff sim $(CONFIG) energy --corner ff_hot --at vdd=1.08 --out build/crossings/energy_ff_hot_1v08
+	signoff sim $(CONFIG) trip --corner ss_cold --at vdd=1.32 --out build/crossings/trip_ss_cold_1v32
+	signoff sim $(CONFIG) trip --corner ff_hot --at vdd=1.08 --out build/crossings/trip_ff_hot_1v08
+	signoff sim $(CROSSINGS) sampling --corner ss_cold_mim_bcs,ff_hot_mim_wcs --out build/crossings/sampling_mim
+	signoff sim $(CROSSINGS) noise --corner ss_cold_mim_bcs,ff_hot_mim_wcs --out build/crossings/noise_mim
+	signoff sim $(CROSSINGS) energy --corner ss_cold_mim_bcs,ff_hot_mim_wcs --out build/crossings/energy_mim
+
+# power over the input range at tt, outside CI
+power-scan: rtl extracted
+	signoff sim $(CONFIG) power --corner tt -j 2 --out build/power-scan \
+	  --at vid=-0.8994,-0.675,-0.4502,-0.251,-0.1006,0.0005,0.1006,0.251,0.4502,0.675,0.8994
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@
 
 import csv
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -37,6 +38,14 @@ def read_inputs(path=CASES):
     return inputs
 
 
+def saved_vectors(measures):
+    """The node voltages and branch currents that the measures read, in order of first use."""
+    vectors = dict.fromkeys(match.lower() for match in re.findall(r"\b[vi]\([^()]+\)", measures))
+    if not vectors:
+        raise ValueError("the measures read no node voltage or branch current")
+    return " ".join(vectors)
+
+
 def converter_deck(header, netlist, cosim_path, title, stimulus, trim_code, stop, measures):
     """Whole-converter deck: the blocks, the logic through d_cosim, the frame include and the stimulus."""
     bits = " ".join(f"t{bit}={(trim_code >> bit) & 1}" for bit in range(5))
@@ -50,6 +59,7 @@ def converter_deck(header, netlist, cosim_path, title, stimulus, trim_code, stop
 .param {bits}
 .include {ROOT}/benches/converter_frame.inc
 {stimulus}
+.save {saved_vectors(measures)}
 .tran 5n {stop:.9g} uic
 {measures}
 .control

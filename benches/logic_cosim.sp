@@ -48,7 +48,7 @@ xlogic clk sample rst_n trim0 trim1 trim2 trim3 trim4 cmp
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 done cmpo track trackn
 + swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10
 + swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 swn10
-+ clkc mode tw0 tw1 tw2 tw3 tw4 tw5 tw6 vddd 0 sar_logic_io
++ clkc mode tw0 tw1 tw2 tw3 tw4 tw5 tw6 tw7 tw8 vddd 0 sar_logic_io
 
 * estimated loads of the next stages
 cd0 d0 0 10f
@@ -94,13 +94,15 @@ ctw3 tw3 0 3f
 ctw4 tw4 0 3f
 ctw5 tw5 0 3f
 ctw6 tw6 0 3f
+ctw7 tw7 0 3f
+ctw8 tw8 0 3f
 
 .tran 5n 48.4u
 
 .control
 set num_threads=1
 save clk track trackn clkc mode done cmp cmpo vddd
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 tw0 tw1 tw2 tw3 tw4 tw5 tw6
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 tw0 tw1 tw2 tw3 tw4 tw5 tw6 tw7 tw8
 + swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10
 + swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 swn10
 run
@@ -274,7 +276,7 @@ foreach node d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 end
 let trim_word = 0
 let weight = 1
-foreach node tw0 tw1 tw2 tw3 tw4 tw5 tw6
+foreach node tw0 tw1 tw2 tw3 tw4 tw5 tw6 tw7 tw8
   let trim_word = trim_word + weight * (v($node)[at_first] gt half)
   let weight = weight * 2
 end

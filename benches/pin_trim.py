@@ -4,8 +4,12 @@
 The whole converter runs as transistors with its logic. SAMPLE rises before r0 and stays high, so from r1
 the switches stay closed with every bottom plate at VREF, the comparator is in HA and evaluates while CLK
 is low in every period, and CMP gives its decision. Both inputs sit at 1 mV through the 10 kohm sources.
-The tester's search sets TRIM[4:0] and reads CMP; the residual offset at the found code is then bisected
-by moving VIP - VIN around the same common mode, still read from CMP.
+The tester's search sets TRIM[4:0] and reads CMP; the offset at the found code is then bisected by moving
+VIP - VIN around the same common mode, still read from CMP.
+
+The tester state applies each code's shifted word, so the offset read through the pins lies between minus
+one step and zero. Conversions use the normal word, which sits half a step higher: the residual is the
+offset read plus that shift, taken from the array model of suiva_sar/trim.py at the bench's corner.
 """
 
 import os
@@ -19,7 +23,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from dc_codes import converter_deck  # noqa: E402
 
 VOTES = 7
-# The search leaves at most about one fine step, so the residual lies well inside this bracket.
+# The offset at the shifted word lies within one step below zero, well inside this bracket.
 BRACKET = (-6e-3, 6e-3)
 RESOLUTION = 0.1e-3
 
@@ -89,9 +93,12 @@ def main():
     code = trim.search_trim(bench.votes, votes=VOTES)
     print(f"pin search: found TRIM {code}", flush=True)
     offset = comparator.bisect_offsets(bench.decide_many(code), {"found": BRACKET}, RESOLUTION)["found"]
-    print(f"offset through the pins at TRIM {code}: {offset * 1e3:.3f} mV", flush=True)
+    shift = trim.shift_v(code, os.environ["SIGNOFF_CORNER"])
+    print(f"offset through the pins at TRIM {code}, shifted word: {offset * 1e3:.3f} mV", flush=True)
+    print(f"shift of TRIM {code} from the array model: {shift * 1e3:.3f} mV", flush=True)
     print(f"trim_code = {code}")
-    print(f"offset_after_mv = {abs(offset) * 1e3:.6g}")
+    print(f"offset_tester_mv = {offset * 1e3:.6g}")
+    print(f"offset_after_mv = {abs(offset + shift) * 1e3:.6g}")
     print(f"converter runs: {bench.runs}", flush=True)
 
 

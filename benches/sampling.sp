@@ -1,17 +1,20 @@
 * sampling switch bench
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param tk=1.6667u ton=3u toff={3u+tk}
+.param tk=1.6667u ton=3u toff={3u+tk} tramp=50n
 
-* supplies
-vsupa vdda 0 {vdd}
-vsupd vddd 0 {vdd}
-vref vref 0 {vref}
+* supplies ramped from an unpowered start
+* The run starts with uic from every node at 0 V, because the boost and charger nodes hold only
+* charge and have no DC solution. An operating point of the switch converges only by ngspice's
+* transient fallback, which leaves those nodes at an arbitrary level.
+vsupa vdda 0 pwl(0 0 {tramp} {vdd})
+vsupd vddd 0 pwl(0 0 {tramp} {vdd})
+vref vref 0 pwl(0 0 {tramp} {vref})
 
 * track control through stdcell buffers: a first frame after power-up, then the measured one
 vtr tr 0 pwl(0 0 0.1u 0 {0.1u+0.1n} {vdd} {0.1u+tk} {vdd} {0.1u+tk+0.1n} 0 {ton} 0 {ton+0.1n} {vdd}
 + {toff} {vdd} {toff+0.1n} 0)
-vtrn trn 0 pwl(0 {vdd} 0.1u {vdd} {0.1u+0.1n} 0 {0.1u+tk} 0 {0.1u+tk+0.1n} {vdd} {ton} {vdd} {ton+0.1n} 0
+vtrn trn 0 pwl(0 0 {tramp} {vdd} 0.1u {vdd} {0.1u+0.1n} 0 {0.1u+tk} 0 {0.1u+tk+0.1n} {vdd} {ton} {vdd} {ton+0.1n} 0
 + {toff} 0 {toff+0.1n} {vdd})
 xbt track tr vddd 0 sg13g2_buf_2
 xbtn trackn trn vddd 0 sg13g2_buf_2
@@ -21,10 +24,10 @@ xron ina outa track trackn vdda 0 sample_switch
 vina ina 0 pwl(0 0 {ton+0.15u} 0 {ton+1.45u} 1)
 vdrop outa ina -1m
 
-* top-plate parasitic, switch alone while holding
+* top-plate parasitic, switch alone while holding, from 20 mV triangles at 0 V and 1 V
 xpar inc outc 0 vddd vdda 0 sample_switch
-vinc inc 0 0.5
-vpar outc 0 dc 0 ac 1
+vinc inc 0 pwl(0 0 {tramp} 0.5)
+vpar outc 0 pwl(0 0 10u 0 10.02u 20m 10.04u 0 12u 0 12.1u 0.99 20u 0.99 20.02u 1.01 20.04u 0.99)
 
 * hold droop: both sides tracked at +899.4 mV, then converted to code 972
 xsp vip topp track trackn vdda 0 sample_switch
@@ -33,15 +36,15 @@ xcp topp bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 0 cdac
 xcn topn bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 0 cdac
 rsrcp vipsrc vip 10k
 rsrcn vinsrc vin 10k
-vipsrc vipsrc 0 {0.5+0.4497}
-vinsrc vinsrc 0 {0.5-0.4497}
+vipsrc vipsrc 0 pwl(0 0 {tramp} {0.5+0.4497})
+vinsrc vinsrc 0 pwl(0 0 {tramp} {0.5-0.4497})
 
 * wire load on each top plate
 cwp topp 0 3f
 cwn topn 0 3f
 
 * comparator input load, held in reset, LA, trim word of pin code 16
-xcmp topp topn 0 0 0 0 0 0 0 0 vdda cmpp cmpn vdda 0 comparator
+xcmp topp topn 0 0 0 0 0 0 0 0 0 0 vdda cmpp cmpn vdda 0 comparator
 
 * bottom-plate drivers
 xdp1 gp1 bp1 vref 0 bp_driver wn=1u wp=2u
@@ -92,7 +95,7 @@ set num_threads=1
 save i(vpar) v(vdda) v(track) v(trackn) v(vip) v(vin) v(vipsrc) v(vinsrc) v(topp) v(topn) v(ina) i(vdrop)
 save v(xsp.g) v(xsp.ct) v(xsp.cb) v(xsp.pg) v(xsp.dh) v(xsp.dl) v(xsp.x) v(xsp.y) v(xsp.tb) v(xsp.td)
 save v(xsp.xg) v(xsp.n1)
-tran 2n 43u 0 5n
+tran 2n 43u 0 5n uic
 
 * on-resistance over the ramp
 let ron = abs(1m / i(vdrop))
@@ -154,11 +157,14 @@ end
 print oxide_max
 
 * switch capacitance on the top plate while holding, plate at 0 V and 1 V
-ac lin 1 1meg 1meg
-let cpar0_ff = abs(imag(i(vpar))) / (2 * pi * 1e6) * 1e15
-print cpar0_ff
-alter vpar dc=1
-ac lin 1 1meg 1meg
-let cpar1_ff = abs(imag(i(vpar))) / (2 * pi * 1e6) * 1e15
-print cpar1_ff
+* It is read from the transient, because an AC analysis needs the operating point that the switch
+* does not have. The rising and falling ramps cross the same voltages, so the difference of their
+* currents leaves out the leakage, which reaches about 2 nA at 1 V at ff_hot.
+meas tran ipar0_up avg i(vpar) from=10.005u to=10.015u
+meas tran ipar0_down avg i(vpar) from=10.025u to=10.035u
+meas tran ipar1_up avg i(vpar) from=20.005u to=20.015u
+meas tran ipar1_down avg i(vpar) from=20.025u to=20.035u
+let cpar0_ff = abs(ipar0_up - ipar0_down) / 2 * 20n / 20m * 1e15
+let cpar1_ff = abs(ipar1_up - ipar1_down) / 2 * 20n / 20m * 1e15
+print cpar0_ff cpar1_ff
 .endc

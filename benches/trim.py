@@ -11,13 +11,21 @@ from suiva_sar import comparator, spice, trim  # noqa: E402
 
 VOTES = 7
 FINE = 0.05e-3
+SHIFT = 0.25e-3
 COARSE = 0.5e-3
-NARROW = 12e-3
+RESIDUAL = 3.2e-3
+NARROW = 8e-3
 WIDE = 90e-3
 
 # Offsets forced onto the input at the edge of the reach that the trim must cover. An input
-# offset adds to the comparator's own, so the search then runs where the table's steps are widest.
+# offset adds to the comparator's own, so the search then ends near an end of the table.
 FORCED = {"forced_pos": 30e-3, "forced_neg": -30e-3}
+
+# The nominal run measures these codes finely, for the steps and for the fit of the array model.
+FIT_CODES = (8, 24)
+
+# forced offsets of the sweep outside CI (TRIM_SWEEP set), V
+SWEEP = tuple(step * 5e-3 for step in range(-6, 7))
 
 TIMESTEP = "2n"
 # A 5 ns step limit let gear damp the latch regeneration, so a 1 mV decision could hang midway;
@@ -46,11 +54,11 @@ def held(levels):
 def bench_circuit(header, netlist, vdd, cycles):
     """Comparator on its array loads, clocked through a stdcell buffer, one state per clock cycle.
 
-    cycles lists (code, vid, vcm, mode) for consecutive evaluations; the OP is solved once, at the
-    first state, and the later states change while the comparator is in reset.
+    cycles lists (word, vid, vcm, mode) for consecutive evaluations, with the array word itself; the
+    OP is solved once, at the first state, and the later states change while the comparator is in reset.
     """
-    codes, vids, vcms, modes = zip(*cycles)
-    words = [comparator.word_bits(code) for code in codes]
+    words, vids, vcms, modes = zip(*cycles)
+    words = [comparator.word_bits(word) for word in words]
     sources = "\n".join(f"VT{bit} t{bit} 0 {held([vdd * word[bit] for word in words])}\nRT{bit} t{bit} tw{bit} 1k"
                         for bit in range(trim.ARRAY_BITS))
     names = " ".join(f"tw{bit}" for bit in range(trim.ARRAY_BITS))
@@ -104,7 +112,7 @@ class Bench:
         measures = "\n".join(f"meas tran {name} find v(outp) at={read_time(cycle):.9g}"
                              for cycle, name in enumerate(names))
         for attempt, step in enumerate((MAX_STEP, RETRY_STEP)):
-            deck = (f"{circuit}\n.control\nset num_threads=1\noption rshunt=1e12\n"
+            deck = (f"{circuit}\n.control\nset num_threads=1\noption rshunt=1e12\nsave v(outp)\n"
                     f"tran {TIMESTEP} {read_time(len(cycles) - 1) + 20e-9:.9g} 0 {step}\n{measures}\n.endc\n.end\n")
             try:
                 log = spice.run_log(deck, self.folder, f"trim{self.runs:02d}" + "_retry" * attempt)
@@ -117,67 +125,137 @@ class Bench:
         return [comparator.decision_bit(figures[name], self.vdd) for name in names]
 
     def votes(self, code, votes, forced=0.0):
-        """Decisions at zero input (plus a forced offset), trim common mode, HA, one transient a try."""
-        state = (code, forced, comparator.TRIM_CM, "ha")
+        """Decisions at zero input (plus a forced offset) with the code's shifted word, trim common mode, HA."""
+        state = (trim.array_word(code, shifted=True), forced, comparator.TRIM_CM, "ha")
         bits = trim.settled_votes(lambda count: self.decisions([state] * count), votes)
         print(f"trim search: pin code {code}, votes {' '.join(map(str, bits))}", flush=True)
         return bits
 
+    def search_many(self, forced):
+        """The tester's search once for each forced offset, all searches in one transient per step."""
+
+        def decisions(requests):
+            cycles, spans = [], {}
+            for key, (code, count) in requests.items():
+                state = (trim.array_word(code, shifted=True), forced[key], comparator.TRIM_CM, "ha")
+                spans[key] = (len(cycles), len(cycles) + count)
+                cycles += [state] * count
+            bits = self.decisions(cycles)
+            for key, (code, _) in requests.items():
+                first, last = spans[key]
+                print(f"trim search {key}: pin code {code}, votes {' '.join(map(str, bits[first:last]))}", flush=True)
+            return {key: bits[first:last] for key, (first, last) in spans.items()}
+
+        return trim.search_trim_many(decisions, list(forced), votes=VOTES)
+
     def decide_many(self, settings):
-        """One evaluation per (key, vid); settings maps key to (code, vcm, mode) or (code, vcm, mode, forced)."""
+        """One evaluation per (key, vid); settings maps key to (word, vcm, mode) or (word, vcm, mode, forced)."""
 
         def decide(points):
             cycles = []
             for key, vid in points:
-                code, vcm, mode, forced = (settings[key] + (0.0,))[:4]
-                cycles.append((code, vid + forced, vcm, mode))
+                word, vcm, mode, forced = (settings[key] + (0.0,))[:4]
+                cycles.append((word, vid + forced, vcm, mode))
             return dict(zip(points, self.decisions(cycles)))
 
         return decide
 
 
+def normal_word(code):
+    return trim.array_word(code)
+
+
+def predicted(word, forced=0.0, found=None):
+    """Bracket of input voltages around the threshold that the array model expects at a word.
+
+    The part's own offset is taken as cancelled at the found code. Without a model of the corner
+    the bracket is the wide one.
+    """
+    model = trim.ARRAY_MODEL.get(os.environ.get("SIGNOFF_CORNER"))
+    if model is None:
+        return (-WIDE, WIDE)
+    base = -trim.trim_offset(normal_word(found), model) if found is not None else 0.0
+    centre = -(forced + trim.trim_offset(word, model) + base)
+    return (centre - NARROW, centre + NARROW)
+
+
+def sweep(bench):
+    """Residual after the search for each forced offset of SWEEP, the worst printed as a figure."""
+    forced = {f"forced{index}": volts for index, volts in enumerate(SWEEP)}
+    codes = bench.search_many(forced)
+    settings = {key: (normal_word(codes[key]), comparator.TRIM_CM, "ha", volts) for key, volts in forced.items()}
+    brackets = {key: predicted(normal_word(codes[key]), volts) for key, volts in forced.items()}
+    offsets = comparator.bisect_offsets(bench.decide_many(settings), brackets, FINE,
+                                        wide=dict.fromkeys(settings, (-WIDE, WIDE)))
+    for key, volts in forced.items():
+        print(f"sweep {volts * 1e3:+.0f} mV forced: pin code {codes[key]}, residual {offsets[key] * 1e3:+.3f} mV",
+              flush=True)
+    print(f"sweep_residual_mv = {max(abs(value) for value in offsets.values()) * 1e3:.6g}")
+    print(f"ngspice runs: {bench.runs}", flush=True)
+
+
 def main():
     bench = Bench()
+    nominal = not os.environ.get("SIGNOFF_SEED")
     print(f"trim bench at {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}",
           flush=True)
+    if os.environ.get("TRIM_SWEEP"):
+        sweep(bench)
+        return
 
-    # tester's search
-    code = trim.search_trim(bench.votes, votes=VOTES)
+    # tester's search, and on the nominal circuit the searches with an offset forced
+    forced = {"found": 0.0}
+    if nominal:
+        forced.update(FORCED)
+    codes = bench.search_many(forced)
+    code = codes["found"]
     print(f"trim search: found pin code {code}", flush=True)
-
-    # offsets by bisection of the input
-    # Mismatch samples measure only what the rows need; the mode and common-mode shifts and
-    # the step near zero are measured on the nominal circuit at each corner.
-    settings = {
-        "found": (code, comparator.TRIM_CM, "ha"),
-        "middle": (trim.MID_CODE, comparator.TRIM_CM, "ha"),
-        "lowest": (0, comparator.TRIM_CM, "ha"),
-        "highest": (trim.PIN_CODES - 1, comparator.TRIM_CM, "ha"),
-    }
-    if not os.environ.get("SIGNOFF_SEED"):
-        settings["ha_first"] = (code, comparator.HA_FIRST_CM, "ha")
-        settings["la"] = (code, comparator.TRIM_CM, "la")
-        if code > 0:
-            settings["below"] = (code - 1, comparator.TRIM_CM, "ha")
-        for key, forced in FORCED.items():
-            forced_code = trim.search_trim(lambda pin, votes: bench.votes(pin, votes, forced), votes=VOTES)
-            print(f"trim search with {forced * 1e3:+.0f} mV forced: found pin code {forced_code}", flush=True)
-            settings[key] = (forced_code, comparator.TRIM_CM, "ha", forced)
-    brackets = {key: (-NARROW, NARROW) for key in settings}
-    resolution = dict.fromkeys(settings, FINE)
-    # The untrimmed and end-code offsets need only the coarse step; a search with a forced offset
-    # can leave up to one wide table step, so its bracket is wide but its resolution fine.
-    for key in ("middle", "lowest", "highest"):
-        brackets[key] = (-WIDE, WIDE)
-        resolution[key] = COARSE
     for key in FORCED:
-        if key in settings:
-            brackets[key] = (-WIDE, WIDE)
-    offsets = comparator.bisect_offsets(bench.decide_many(settings), brackets, resolution)
+        if key in codes:
+            print(f"trim search with {FORCED[key] * 1e3:+.0f} mV forced: found pin code {codes[key]}", flush=True)
+
+    # offsets by bisection of the input, every key in one transient per step
+    # The mode and common-mode shifts are taken at the found code on every sample; the end and
+    # middle codes need only the coarse step, except on the nominal circuit, which also measures
+    # the steps and the codes of the fit finely.
+    settings = {
+        "found": (normal_word(code), comparator.TRIM_CM, "ha"),
+        "ha_first": (normal_word(code), comparator.HA_FIRST_CM, "ha"),
+        "la": (normal_word(code), comparator.TRIM_CM, "la"),
+    }
+    brackets = {"found": (-RESIDUAL, RESIDUAL), "ha_first": (-NARROW, NARROW), "la": (-NARROW, NARROW)}
+    resolution = {"found": FINE, "ha_first": SHIFT, "la": SHIFT}
+    measured = {0, trim.MID_CODE, trim.PIN_CODES - 1}
+    if nominal:
+        measured |= {pin for pair in comparator.step_pairs() for pin in pair} | set(FIT_CODES)
+    for pin in sorted(measured):
+        settings[f"code{pin}"] = (normal_word(pin), comparator.TRIM_CM, "ha")
+        brackets[f"code{pin}"] = predicted(normal_word(pin), found=code)
+        resolution[f"code{pin}"] = FINE if nominal else COARSE
+    for key in FORCED:
+        if key in codes:
+            settings[key] = (normal_word(codes[key]), comparator.TRIM_CM, "ha", FORCED[key])
+            brackets[key] = predicted(normal_word(codes[key]), FORCED[key], found=code)
+            resolution[key] = FINE
+    # Each bracket is narrow around what the array model expects; a threshold outside it, from a
+    # large mismatch or a model not yet fitted to the circuit, is taken again in the wide bracket.
+    wide = dict.fromkeys(settings, (-WIDE, WIDE))
+    offsets = comparator.bisect_offsets(bench.decide_many(settings), brackets, resolution, wide)
     for key, volts in offsets.items():
-        print(f"offset at {key}: {volts * 1e3:.3f} mV", flush=True)
+        if key.startswith("code"):
+            pin = int(key[4:])
+            print(f"offset at code {pin} (word {normal_word(pin)}): {volts * 1e3:.3f} mV", flush=True)
+        else:
+            print(f"offset at {key}: {volts * 1e3:.3f} mV", flush=True)
 
     figures = comparator.trim_figures(offsets, code)
+
+    # fit the array model to the nominal offsets, for suiva_sar/trim.py
+    if nominal:
+        fit = trim.fit_model([(normal_word(int(key[4:])), volts) for key, volts in offsets.items()
+                              if key.startswith("code")])
+        print(f"array model: A = {fit['fixed']:.2f} units, K = {fit['slope'] * 1e3:.3f} mV, "
+              f"rms error {fit['rms'] * 1e3:.3f} mV", flush=True)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"ngspice runs: {bench.runs}", flush=True)

@@ -109,3 +109,80 @@ found.
        mismatch samples show it too at ff_hot, where the untrimmed offset spreads to a sigma of 10.3 mV and
        5 of 20 samples keep more than 1.5 mV, up to 4.29 mV (row ``offset_trimmed``, ``signoff sim
        signoff/suiva_sar.toml trim --corner ff_hot``). Both rows are listed as open.
+
+A second review covered the comparator and the trim after the first transistor design had converted every DC
+input. DR-11, DR-12 and DR-17 came from reading the benches and their logs, the others from budgets and hand
+calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-11
+     - The latch fired on its inputs' leakage, at Di = 128 mV at ff_hot (305 mV at ss_cold), so the latch's
+       mismatch reached the input with a gain of about 3 and the untrimmed offset spread to a sigma of 10 mV at
+       ff_hot. The tail node fell to -0.8 V at each evaluation edge.
+     - serious
+     - A keeper on each latch node, released by the node's own inverter, so the latch fires where an input
+       carries more than the keeper current. Long tail sources that conduct all the time, clocked by a short
+       switch below them.
+     - ``trip`` bench at every corner, rows ``tail_low`` and ``tail_high``; ``noise`` bench, row
+       ``stage1_gain`` (at least 6); ``trim`` bench on 20 samples, row ``offset_sigma`` (at most 3 mV). At ff_hot
+       the latch nodes leave VDDA at Di = 138 mV at 70 C and 181 mV at 27 C (31 and 98 mV before), ``signoff sim
+       signoff/suiva_sar.toml trip --corner ff_hot`` and the same with ``--at temp=27``. The drift of the
+       trimmed offset from 27 C to 70 C is in the design notes.
+   * - DR-14
+     - HA noise was 0.66 of LA at tt, because the noise follows the charge at the decision and HA fired at a
+       lower Di.
+     - serious
+     - A trip level set by the keepers, a 5 um keeper added in HA, a 4 um2 input pair against flicker noise, and
+       six times the LA capacitance in HA (five HA parts per trim unit and a larger mode capacitor).
+     - ``noise`` bench, row ``noise_mode_ratio`` (HA over LA at 29 mV common mode, at most 0.55, every
+       corner), with the latch's own noise in the estimate. The mode-capacitor slip is the planted fault of this
+       row.
+   * - DR-15
+     - Four times the LA charge and a higher trip could leave the HA decision unfinished within the 833 ns for
+       which CLK is low at ss_cold.
+     - serious
+     - A second tail source switched in for HA, which halves the HA ramp time at no cost in noise.
+     - ``noise`` bench, row ``decision_time_ha`` (HA decision at 0.49 mV and 1 mV common mode, at most 600 ns,
+       every corner).
+   * - DR-12
+     - The LA-minus-HA offset and the HA offset change from 29 mV to 1 mV common mode were measured on the
+       nominal circuit, where they are zero by symmetry.
+     - serious
+     - Both are bisected on every mismatch sample at every corner.
+     - ``trim`` bench on 20 samples at every corner, rows ``la_ha_offset`` (within 8 mV) and
+       ``ha_offset_shift`` (within 2 mV).
+   * - DR-13
+     - With half-unit words the trim table either missed the reach or left more than 1.5 mV, and the step near
+       zero bounded only a search without a shift.
+     - serious
+     - A 9-bit array with quarter- and half-unit bits, and a table of equal offset steps built from the quantized
+       words with a fitted array model. The bound on the step near zero gave way to a bound on every step.
+     - ``trim`` bench, row ``trim_step_max`` (at most 2.8 mV between neighbouring codes, at both ends of the
+       table and across the largest carry); unit tests of the tables against the model at ss_cold, tt and ff_hot;
+       ``make trim-sweep`` (forced offsets from -30 to +30 mV in 5 mV steps at ss_cold and ff_hot on the
+       schematic, worst residual 1.32 mV at ff_hot). The reach misses on the extracted core and is listed.
+   * - DR-16
+     - A half-step shift of the wrong sign ends the search one code away, between half and one and a half steps
+       from zero.
+     - serious
+     - In the tester state the logic applies a second table whose words lie half a step toward the next higher
+       code, and the search takes the lowest code whose majority is 0.
+     - Unit tests with planted offsets at +-0.3 and +-0.7 of a step from a code, in both signs, each ending
+       within half a step; Icarus ``tb_tester`` (shift present in the tester state only) and ``tb_trim`` (both
+       tables against the Python words); ``pin_trim`` bench through the pins.
+   * - DR-17
+     - The power row converted one mid-scale input, while the reference energy depends on the code, and the
+       sampling bench's operating point came only from ngspice's transient fallback.
+     - minor
+     - A scan over eleven inputs at tt found the most power at mid-scale (0.5173 uW at +0.5 mV against 0.4415 uW
+       at -899.4 mV), and the power bench converts +0.5 mV. The sampling bench starts with uic from every node at
+       0 V, with its supplies and inputs ramped over 50 ns.
+     - ``make power-scan``; ``power`` and ``sampling`` benches at every corner, with no fallback in their logs.

@@ -17,7 +17,7 @@ module sar_logic (
     output logic [10:1] sw_n,
     output logic        clkc,
     output logic        mode,
-    output logic [6:0]  trim_word
+    output logic [8:0]  trim_word
 );
 
   localparam int LAST_DECISION = 11;
@@ -42,6 +42,7 @@ module sar_logic (
   endfunction
 
   logic       enable;
+  logic       tester;
   logic [3:0] decision;
   logic [9:0] code;
 
@@ -59,6 +60,7 @@ module sar_logic (
       track    <= 1'b0;
       track_n  <= 1'b1;
       enable   <= 1'b0;
+      tester   <= 1'b0;
       decision <= 4'd0;
       mode     <= 1'b0;
       sw_p     <= '0;
@@ -66,7 +68,8 @@ module sar_logic (
       d        <= '0;
       done     <= 1'b0;
     end else begin
-      done <= 1'b0;
+      done   <= 1'b0;
+      tester <= 1'b0;
 
       if (track) begin
         track    <= 1'b0;
@@ -102,6 +105,7 @@ module sar_logic (
         track_n  <= 1'b0;
         enable   <= track;
         mode     <= track;
+        tester   <= track;
         decision <= 4'd0;
         sw_p     <= '0;
         sw_n     <= '0;
@@ -115,6 +119,10 @@ module sar_logic (
   assign clkc = !clk && enable;
 
   assign cmp_out = cmp;
-  assign trim_word = trim_decode(trim);
+  // Select the trim word
+  // The tester state moves the word half a step toward the next code, so the search, which ends
+  // on the lowest code whose majority is 0, ends on the code nearest zero offset. The select is a
+  // register of its own, so the word cannot glitch when a frame is aborted.
+  assign trim_word = tester ? trim_decode_shifted(trim) : trim_decode(trim);
 
 endmodule

@@ -1,6 +1,6 @@
 * Two-mode double-tail comparator
 
-.subckt comparator INP INN CLKC MODE TW0 TW1 TW2 TW3 TW4 TW5 TW6 OUTP OUTN VDDA VSS
+.subckt comparator INP INN CLKC MODE TW0 TW1 TW2 TW3 TW4 TW5 TW6 TW7 TW8 OUTP OUTN VDDA VSS
 
 * clock buffering
 XCKN1 CLKB CLKC VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -15,33 +15,53 @@ XMDN2 MODEI MODEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 XMDP2 MODEI MODEB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * first stage
-* Long tail at full gate drive starves the pair, so it stays in weak inversion down to 1 mV common mode.
-XTAIL TAIL CLKB VDDA VDDA sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* 2 um2 per side keeps the pair near 2 mV of the offset budget, two fingers share the Di drain
-XINP DP INP TAIL VDDA sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XINN DN INN TAIL VDDA sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* Long tail sources with their gates held at VSS starve the pair, so it stays in weak inversion down
+* to 1 mV common mode. They conduct all the time and a short switch below them does the clocking,
+* because a long channel that forms at each evaluation edge draws part of its charge from the tail
+* node and pulled it to -0.8 V.
+XTAIL TX VSS VDDA VDDA sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XTSW TAIL CLKB TX VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* HA adds a second source of 2.5 times the first, which shortens the six times heavier HA ramp and
+* the extracted wiring on the HA nodes at little cost in noise
+XTHA THX VSS VDDA VDDA sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XTMS TX MODEB THX VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 4 um2 per side keeps the flicker noise, which does not average down over the longer HA window,
+* small against the white part, so HA can halve the noise of LA
+XINP DP INP TAIL VDDA sg13_lv_pmos w=8u l=0.5u ng=4 as=2.04p ad=1.2p ps=13.36u pd=6.6u
+XINN DN INN TAIL VDDA sg13_lv_pmos w=8u l=0.5u ng=4 as=2.04p ad=1.2p ps=13.36u pd=6.6u
 * Di reset clears the HA load of about 270 fF well within the reset phase
 XRSP DP CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XRSN DN CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * mode capacitors
-* Sized for an HA over LA Di capacitance of 4.0 with the open branch counted. The trim parts
-* scale by four on their own, so these carry three times the rest of the LA Di load.
-XCMP DP MP cap_cmim w=3.3u l=3.3u
-XCMN DN MN cap_cmim w=3.3u l=3.3u
-* switches at ground get full gate drive, a few kohm against 17 fF
+* Sized for an HA over LA Di capacitance of 6 with the open branch counted. The trim parts
+* scale by six on their own, so these carry five times the rest of the LA Di load.
+XCMP DP MP cap_cmim w=4.25u l=4.25u
+XCMN DN MN cap_cmim w=4.25u l=4.25u
+* switches at ground get full gate drive, a few kohm against 28 fF
 XSMP MP MODEI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSMN MN MODEI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * HA trim nodes
-* The three HA parts of each trim unit sit behind these switches, so LA sees only their junctions.
+* The five HA parts of each trim unit sit behind these switches, so LA sees only their junctions.
 XSHP DP MODEI HP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSHN DN MODEI HN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * second stage latch
-* Input devices of 0.3 um2 keep their offset, divided by the first-stage gain, under 1 mV.
-XLIP XP DP VSS VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XLIN XN DN VSS VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The keepers hold the latch nodes at VDDA until an input carries more than their current, so the
+* latch fires at a Di level set by that balance, not by leakage integrated on the small latch nodes.
+* Inputs of 0.3 um x 1 um need about 0.6 uA, which a 10 um keeper gives; each keeper is released by
+* the inverter of its own node once that node falls.
+XLIP XP DP VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XLIN XN DN VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XKP LP RST VDDA VDDA sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XKN LN SET VDDA VDDA sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* HA adds a stronger keeper, which lifts the HA trip level about 90 mV, so the HA charge C x V_Di at
+* the decision grows enough to halve the noise. The short device keeps its gate load on LP small.
+XKHP LP RST KHP VDDA sg13_lv_pmos w=0.15u l=5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XKHN LN SET KHN VDDA sg13_lv_pmos w=0.15u l=5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XKSP KHP MODEB VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XKSN KHN MODEB VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XLNP LP LN XP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XLNN LN LP XN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XLPP LP LN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -70,68 +90,88 @@ XSN4 OUTN OUTP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 * Driver W/L scales with its bit, so every bit loses the same small part of its capacitance to
 * the driver resistance while Di ramp. Equal minimum drivers left bit 6 short by 0.7 unit at ff_hot,
 * and full-width drivers for every bit leaked too much at ff_hot.
+* The quarter and half bits share the smallest unit driver, which is already fast against their load.
 XWN0 TWB0 TW0 VSS VSS sg13_lv_nmos w=0.15u l=0.52u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XWP0 TWB0 TW0 VDDA VDDA sg13_lv_pmos w=0.15u l=0.52u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XVN0 TWI0 TWB0 VSS VSS sg13_lv_nmos w=0.15u l=0.52u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XVP0 TWI0 TWB0 VDDA VDDA sg13_lv_pmos w=0.15u l=0.52u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XWN1 TWB1 TW1 VSS VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XWP1 TWB1 TW1 VDDA VDDA sg13_lv_pmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XVN1 TWI1 TWB1 VSS VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XVP1 TWI1 TWB1 VDDA VDDA sg13_lv_pmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XWN2 TWB2 TW2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XWP2 TWB2 TW2 VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XVN2 TWI2 TWB2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XVP2 TWI2 TWB2 VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XWN3 TWB3 TW3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XWP3 TWB3 TW3 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XVN3 TWI3 TWB3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XVP3 TWI3 TWB3 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XWN4 TWB4 TW4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XWP4 TWB4 TW4 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XVN4 TWI4 TWB4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XVP4 TWI4 TWB4 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XWN5 TWB5 TW5 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XWP5 TWB5 TW5 VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XVN5 TWI5 TWB5 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XVP5 TWI5 TWB5 VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XWN6 TWB6 TW6 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XWP6 TWB6 TW6 VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XVN6 TWI6 TWB6 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XVP6 TWI6 TWB6 VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XWN1 TWB1 TW1 VSS VSS sg13_lv_nmos w=0.15u l=0.52u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XWP1 TWB1 TW1 VDDA VDDA sg13_lv_pmos w=0.15u l=0.52u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XVN1 TWI1 TWB1 VSS VSS sg13_lv_nmos w=0.15u l=0.52u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XVP1 TWI1 TWB1 VDDA VDDA sg13_lv_pmos w=0.15u l=0.52u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XWN2 TWB2 TW2 VSS VSS sg13_lv_nmos w=0.15u l=0.52u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XWP2 TWB2 TW2 VDDA VDDA sg13_lv_pmos w=0.15u l=0.52u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XVN2 TWI2 TWB2 VSS VSS sg13_lv_nmos w=0.15u l=0.52u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XVP2 TWI2 TWB2 VDDA VDDA sg13_lv_pmos w=0.15u l=0.52u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XWN3 TWB3 TW3 VSS VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XWP3 TWB3 TW3 VDDA VDDA sg13_lv_pmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XVN3 TWI3 TWB3 VSS VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XVP3 TWI3 TWB3 VDDA VDDA sg13_lv_pmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XWN4 TWB4 TW4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XWP4 TWB4 TW4 VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XVN4 TWI4 TWB4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XVP4 TWI4 TWB4 VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XWN5 TWB5 TW5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XWP5 TWB5 TW5 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XVN5 TWI5 TWB5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XVP5 TWI5 TWB5 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XWN6 TWB6 TW6 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XWP6 TWB6 TW6 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XVN6 TWI6 TWB6 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XVP6 TWI6 TWB6 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XWN7 TWB7 TW7 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XWP7 TWB7 TW7 VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XVN7 TWI7 TWB7 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XVP7 TWI7 TWB7 VDDA VDDA sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XWN8 TWB8 TW8 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XWP8 TWB8 TW8 VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XVN8 TWI8 TWB8 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XVP8 TWI8 TWB8 VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
 * trim array
 * Each unit is a PMOS gate capacitor on Di whose channel is held at VDDA (inverted, counted) or
 * VSS (off). The DP side is driven by the inverted word, so every set bit removes a unit from DP and
-* adds one to DN, and a higher word lowers the offset. Bit k has 2^k fingers of 0.15 um x 0.5 um.
+* adds one to DN, and a higher word lowers the offset. Bit k from 2 has 2^(k-2) fingers of
+* 0.15 um x 0.5 um.
 * one part per unit on Di, in both modes
-XAP0 TWB0 DP TWB0 VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XAP1 TWB1 DP TWB1 VDDA sg13_lv_pmos w=0.3u l=0.5u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
-XAP2 TWB2 DP TWB2 VDDA sg13_lv_pmos w=0.6u l=0.5u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-XAP3 TWB3 DP TWB3 VDDA sg13_lv_pmos w=1.2u l=0.5u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u
-XAP4 TWB4 DP TWB4 VDDA sg13_lv_pmos w=2.4u l=0.5u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u
-XAP5 TWB5 DP TWB5 VDDA sg13_lv_pmos w=4.8u l=0.5u ng=32 as=0.957p ad=0.912p ps=17.86u pd=16.96u
-XAP6 TWB6 DP TWB6 VDDA sg13_lv_pmos w=9.6u l=0.5u ng=64 as=1.869p ad=1.824p ps=34.82u pd=33.92u
-XAN0 TWI0 DN TWI0 VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XAN1 TWI1 DN TWI1 VDDA sg13_lv_pmos w=0.3u l=0.5u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
-XAN2 TWI2 DN TWI2 VDDA sg13_lv_pmos w=0.6u l=0.5u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-XAN3 TWI3 DN TWI3 VDDA sg13_lv_pmos w=1.2u l=0.5u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u
-XAN4 TWI4 DN TWI4 VDDA sg13_lv_pmos w=2.4u l=0.5u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u
-XAN5 TWI5 DN TWI5 VDDA sg13_lv_pmos w=4.8u l=0.5u ng=32 as=0.957p ad=0.912p ps=17.86u pd=16.96u
-XAN6 TWI6 DN TWI6 VDDA sg13_lv_pmos w=9.6u l=0.5u ng=64 as=1.869p ad=1.824p ps=34.82u pd=33.92u
+* Quarter and half units are shorter fingers; the switched part follows L - 0.065 um, so 0.18 um
+* and 0.28 um give 0.26 and 0.49 of the 0.5 um unit.
+XAP0 TWB0 DP TWB0 VDDA sg13_lv_pmos w=0.15u l=0.18u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XAP1 TWB1 DP TWB1 VDDA sg13_lv_pmos w=0.15u l=0.28u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XAN0 TWI0 DN TWI0 VDDA sg13_lv_pmos w=0.15u l=0.18u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XAN1 TWI1 DN TWI1 VDDA sg13_lv_pmos w=0.15u l=0.28u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XAP2 TWB2 DP TWB2 VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XAP3 TWB3 DP TWB3 VDDA sg13_lv_pmos w=0.3u l=0.5u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
+XAP4 TWB4 DP TWB4 VDDA sg13_lv_pmos w=0.6u l=0.5u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+XAP5 TWB5 DP TWB5 VDDA sg13_lv_pmos w=1.2u l=0.5u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u
+XAP6 TWB6 DP TWB6 VDDA sg13_lv_pmos w=2.4u l=0.5u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u
+XAP7 TWB7 DP TWB7 VDDA sg13_lv_pmos w=4.8u l=0.5u ng=32 as=0.957p ad=0.912p ps=17.86u pd=16.96u
+XAP8 TWB8 DP TWB8 VDDA sg13_lv_pmos w=9.6u l=0.5u ng=64 as=1.869p ad=1.824p ps=34.82u pd=33.92u
+XAN2 TWI2 DN TWI2 VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XAN3 TWI3 DN TWI3 VDDA sg13_lv_pmos w=0.3u l=0.5u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
+XAN4 TWI4 DN TWI4 VDDA sg13_lv_pmos w=0.6u l=0.5u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
+XAN5 TWI5 DN TWI5 VDDA sg13_lv_pmos w=1.2u l=0.5u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u
+XAN6 TWI6 DN TWI6 VDDA sg13_lv_pmos w=2.4u l=0.5u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u
+XAN7 TWI7 DN TWI7 VDDA sg13_lv_pmos w=4.8u l=0.5u ng=32 as=0.957p ad=0.912p ps=17.86u pd=16.96u
+XAN8 TWI8 DN TWI8 VDDA sg13_lv_pmos w=9.6u l=0.5u ng=64 as=1.869p ad=1.824p ps=34.82u pd=33.92u
 
-* HA parts, three per unit, on the switched nodes
-XBP0 TWB0 HP TWB0 VDDA sg13_lv_pmos w=0.45u l=0.5u ng=3 as=0.108p ad=0.108p ps=2.04u pd=2.04u
-XBP1 TWB1 HP TWB1 VDDA sg13_lv_pmos w=0.9u l=0.5u ng=6 as=0.216p ad=0.171p ps=4.08u pd=3.18u
-XBP2 TWB2 HP TWB2 VDDA sg13_lv_pmos w=1.8u l=0.5u ng=12 as=0.387p ad=0.342p ps=7.26u pd=6.36u
-XBP3 TWB3 HP TWB3 VDDA sg13_lv_pmos w=3.6u l=0.5u ng=24 as=0.729p ad=0.684p ps=13.62u pd=12.72u
-XBP4 TWB4 HP TWB4 VDDA sg13_lv_pmos w=7.2u l=0.5u ng=48 as=1.413p ad=1.368p ps=26.34u pd=25.44u
-XBP5 TWB5 HP TWB5 VDDA sg13_lv_pmos w=14.4u l=0.5u ng=96 as=2.781p ad=2.736p ps=51.78u pd=50.88u
-XBP6 TWB6 HP TWB6 VDDA sg13_lv_pmos w=28.8u l=0.5u ng=192 as=5.517p ad=5.472p ps=102.7u pd=101.8u
-XBN0 TWI0 HN TWI0 VDDA sg13_lv_pmos w=0.45u l=0.5u ng=3 as=0.108p ad=0.108p ps=2.04u pd=2.04u
-XBN1 TWI1 HN TWI1 VDDA sg13_lv_pmos w=0.9u l=0.5u ng=6 as=0.216p ad=0.171p ps=4.08u pd=3.18u
-XBN2 TWI2 HN TWI2 VDDA sg13_lv_pmos w=1.8u l=0.5u ng=12 as=0.387p ad=0.342p ps=7.26u pd=6.36u
-XBN3 TWI3 HN TWI3 VDDA sg13_lv_pmos w=3.6u l=0.5u ng=24 as=0.729p ad=0.684p ps=13.62u pd=12.72u
-XBN4 TWI4 HN TWI4 VDDA sg13_lv_pmos w=7.2u l=0.5u ng=48 as=1.413p ad=1.368p ps=26.34u pd=25.44u
-XBN5 TWI5 HN TWI5 VDDA sg13_lv_pmos w=14.4u l=0.5u ng=96 as=2.781p ad=2.736p ps=51.78u pd=50.88u
-XBN6 TWI6 HN TWI6 VDDA sg13_lv_pmos w=28.8u l=0.5u ng=192 as=5.517p ad=5.472p ps=102.7u pd=101.8u
+* HA parts, five per unit, on the switched nodes
+XBP0 TWB0 HP TWB0 VDDA sg13_lv_pmos w=0.75u l=0.18u ng=5 as=0.18p ad=0.18p ps=3.4u pd=3.4u
+XBP1 TWB1 HP TWB1 VDDA sg13_lv_pmos w=0.75u l=0.28u ng=5 as=0.18p ad=0.18p ps=3.4u pd=3.4u
+XBN0 TWI0 HN TWI0 VDDA sg13_lv_pmos w=0.75u l=0.18u ng=5 as=0.18p ad=0.18p ps=3.4u pd=3.4u
+XBN1 TWI1 HN TWI1 VDDA sg13_lv_pmos w=0.75u l=0.28u ng=5 as=0.18p ad=0.18p ps=3.4u pd=3.4u
+XBP2 TWB2 HP TWB2 VDDA sg13_lv_pmos w=0.75u l=0.5u ng=5 as=0.18p ad=0.18p ps=3.4u pd=3.4u
+XBP3 TWB3 HP TWB3 VDDA sg13_lv_pmos w=1.5u l=0.5u ng=10 as=0.36p ad=0.285p ps=6.8u pd=5.3u
+XBP4 TWB4 HP TWB4 VDDA sg13_lv_pmos w=3u l=0.5u ng=20 as=0.645p ad=0.57p ps=12.1u pd=10.6u
+XBP5 TWB5 HP TWB5 VDDA sg13_lv_pmos w=6u l=0.5u ng=40 as=1.215p ad=1.14p ps=22.7u pd=21.2u
+XBP6 TWB6 HP TWB6 VDDA sg13_lv_pmos w=12u l=0.5u ng=80 as=2.355p ad=2.28p ps=43.9u pd=42.4u
+XBP7 TWB7 HP TWB7 VDDA sg13_lv_pmos w=24u l=0.5u ng=160 as=4.635p ad=4.56p ps=86.3u pd=84.8u
+XBP8 TWB8 HP TWB8 VDDA sg13_lv_pmos w=48u l=0.5u ng=320 as=9.195p ad=9.12p ps=171.1u pd=169.6u
+XBN2 TWI2 HN TWI2 VDDA sg13_lv_pmos w=0.75u l=0.5u ng=5 as=0.18p ad=0.18p ps=3.4u pd=3.4u
+XBN3 TWI3 HN TWI3 VDDA sg13_lv_pmos w=1.5u l=0.5u ng=10 as=0.36p ad=0.285p ps=6.8u pd=5.3u
+XBN4 TWI4 HN TWI4 VDDA sg13_lv_pmos w=3u l=0.5u ng=20 as=0.645p ad=0.57p ps=12.1u pd=10.6u
+XBN5 TWI5 HN TWI5 VDDA sg13_lv_pmos w=6u l=0.5u ng=40 as=1.215p ad=1.14p ps=22.7u pd=21.2u
+XBN6 TWI6 HN TWI6 VDDA sg13_lv_pmos w=12u l=0.5u ng=80 as=2.355p ad=2.28p ps=43.9u pd=42.4u
+XBN7 TWI7 HN TWI7 VDDA sg13_lv_pmos w=24u l=0.5u ng=160 as=4.635p ad=4.56p ps=86.3u pd=84.8u
+XBN8 TWI8 HN TWI8 VDDA sg13_lv_pmos w=48u l=0.5u ng=320 as=9.195p ad=9.12p ps=171.1u pd=169.6u
 .ends comparator

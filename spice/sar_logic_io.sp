@@ -4,7 +4,7 @@
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 DONE CMPO TRACK TRACKN
 + SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWP7 SWP8 SWP9 SWP10
 + SWN1 SWN2 SWN3 SWN4 SWN5 SWN6 SWN7 SWN8 SWN9 SWN10
-+ CLKC MODE TW0 TW1 TW2 TW3 TW4 TW5 TW6 VDDD VSS
++ CLKC MODE TW0 TW1 TW2 TW3 TW4 TW5 TW6 TW7 TW8 VDDD VSS
 
 * input buffers
 * Every pin enters through a real gate, so the bridges only ever see rail-to-rail edges.
@@ -32,18 +32,18 @@ alogic [clk_d sample_d rst_d trim4_d trim3_d trim2_d trim1_d trim0_d cmp_d]
 + [d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d done_d cmpo_d track_d trackn_d
 + swp10_d swp9_d swp8_d swp7_d swp6_d swp5_d swp4_d swp3_d swp2_d swp1_d
 + swn10_d swn9_d swn8_d swn7_d swn6_d swn5_d swn4_d swn3_d swn2_d swn1_d
-+ clkc_d mode_d tw6_d tw5_d tw4_d tw3_d tw2_d tw1_d tw0_d] logic_model
++ clkc_d mode_d tw8_d tw7_d tw6_d tw5_d tw4_d tw3_d tw2_d tw1_d tw0_d] logic_model
 .model logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_logic.vvp"] delay=1p
 
 * digital to analog
 adac [d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d done_d cmpo_d track_d trackn_d
 + swp10_d swp9_d swp8_d swp7_d swp6_d swp5_d swp4_d swp3_d swp2_d swp1_d
 + swn10_d swn9_d swn8_d swn7_d swn6_d swn5_d swn4_d swn3_d swn2_d swn1_d
-+ clkc_d mode_d tw6_d tw5_d tw4_d tw3_d tw2_d tw1_d tw0_d]
++ clkc_d mode_d tw8_d tw7_d tw6_d tw5_d tw4_d tw3_d tw2_d tw1_d tw0_d]
 + [d9_a d8_a d7_a d6_a d5_a d4_a d3_a d2_a d1_a d0_a done_a cmpo_a track_a trackn_a
 + swp10_a swp9_a swp8_a swp7_a swp6_a swp5_a swp4_a swp3_a swp2_a swp1_a
 + swn10_a swn9_a swn8_a swn7_a swn6_a swn5_a swn4_a swn3_a swn2_a swn1_a
-+ clkc_a mode_a tw6_a tw5_a tw4_a tw3_a tw2_a tw1_a tw0_a] logic_out
++ clkc_a mode_a tw8_a tw7_a tw6_a tw5_a tw4_a tw3_a tw2_a tw1_a tw0_a] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 * macro output pins, about 10 fF each
@@ -103,5 +103,7 @@ xbuf_tw3 TW3 tw3_a VDDD VSS sg13g2_buf_1
 xbuf_tw4 TW4 tw4_a VDDD VSS sg13g2_buf_1
 xbuf_tw5 TW5 tw5_a VDDD VSS sg13g2_buf_1
 xbuf_tw6 TW6 tw6_a VDDD VSS sg13g2_buf_1
+xbuf_tw7 TW7 tw7_a VDDD VSS sg13g2_buf_1
+xbuf_tw8 TW8 tw8_a VDDD VSS sg13g2_buf_1
 
 .ends sar_logic_io

@@ -35,12 +35,13 @@ xdn9 SWN9 BN9 VREF VSS bp_driver
 xdn10 SWN10 BN10 VREF VSS bp_driver
 
 * comparator
-xcmp TOPP TOPN CLKC MODE TW0 TW1 TW2 TW3 TW4 TW5 TW6 Q QB VDDA VSS comparator
+xcmp TOPP TOPN CLKC MODE TW0 TW1 TW2 TW3 TW4 TW5 TW6 TW7 TW8 Q QB VDDA VSS comparator
 
 * logic and its output buffers
 xlogic CLK SAMPLE RST_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 Q D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 DONE CMP
 + TRACK TRACKN SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWP7 SWP8 SWP9 SWP10
-+ SWN1 SWN2 SWN3 SWN4 SWN5 SWN6 SWN7 SWN8 SWN9 SWN10 CLKC MODE TW0 TW1 TW2 TW3 TW4 TW5 TW6 VDDD VSS sar_logic_io
++ SWN1 SWN2 SWN3 SWN4 SWN5 SWN6 SWN7 SWN8 SWN9 SWN10 CLKC MODE TW0 TW1 TW2 TW3 TW4 TW5 TW6 TW7 TW8 VDDD VSS
++ sar_logic_io
 
 * estimated wire loads
 * Top plates run about 60 um from the arrays to the comparator; other nets are short.

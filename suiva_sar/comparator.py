@@ -15,6 +15,10 @@ READ_BEFORE_RESET = 5e-9
 TRIM_CM = 0.001
 HA_FIRST_CM = 0.029
 
+class OutsideBracket(SimulationError):
+    """A threshold that lies outside the bracket given for it."""
+
+
 def decision_bit(volts, vdd):
     """Turn an output voltage into 0 or 1; a level between the rails means no decision."""
     if volts > 0.8 * vdd:
@@ -24,11 +28,12 @@ def decision_bit(volts, vdd):
     raise SimulationError(f"output at {volts:.3f} V is no decision at VDD {vdd} V")
 
 
-def bisect_offsets(decide_many, brackets, resolution):
+def bisect_offsets(decide_many, brackets, resolution, wide=None):
     """Find each offset Vos from decisions that are 1 when Vid + Vos > 0.
 
     brackets maps a key to (low, high) input voltages with the threshold -Vos between them, and
-    resolution is one width in volts or a width for each key.
+    resolution is one width in volts or a width for each key. A key whose threshold lies outside its
+    bracket is checked once more in its bracket of wide, where wide has one.
     decide_many takes a list of (key, vid) and returns {(key, vid): bit}; every call evaluates
     one input per unfinished key, so all keys share one simulator run per step.
     """
@@ -36,16 +41,25 @@ def bisect_offsets(decide_many, brackets, resolution):
         resolution = dict.fromkeys(brackets, resolution)
     if set(resolution) != set(brackets) or any(value <= 0 for value in resolution.values()):
         raise ValueError(f"each bracket needs a positive resolution: {resolution}")
+    wide = {key: (float(low), float(high)) for key, (low, high) in (wide or {}).items() if key in brackets}
     bounds = {key: (float(low), float(high)) for key, (low, high) in brackets.items()}
-    if any(low >= high for low, high in bounds.values()):
-        raise ValueError(f"each bracket needs low < high: {brackets}")
+    if any(low >= high for low, high in list(bounds.values()) + list(wide.values())):
+        raise ValueError(f"each bracket needs low < high: {brackets} {wide}")
 
-    # check each bracket holds the threshold
-    points = [(key, vid) for key, pair in bounds.items() for vid in pair]
-    bits = decide_many(points)
-    for key, (low, high) in bounds.items():
-        if bits[(key, low)] != 0 or bits[(key, high)] != 1:
-            raise SimulationError(f"{key}: threshold outside {low * 1e3:.3f} to {high * 1e3:.3f} mV")
+    # check each bracket holds the threshold, then the wide bracket of those that do not
+    checking = list(bounds)
+    while checking:
+        points = [(key, vid) for key in checking for vid in bounds[key]]
+        bits = decide_many(points)
+        missed = [key for key in checking if bits[(key, bounds[key][0])] != 0 or bits[(key, bounds[key][1])] != 1]
+        for key in missed:
+            low, high = bounds[key]
+            if key not in wide or wide[key] == bounds[key]:
+                raise OutsideBracket(f"{key}: threshold outside {low * 1e3:.3f} to {high * 1e3:.3f} mV")
+            print(f"{key}: threshold outside {low * 1e3:.3f} to {high * 1e3:.3f} mV, checking the wide bracket",
+                  flush=True)
+            bounds[key] = wide[key]
+        checking = missed
 
     # halve every open bracket per run
     while True:
@@ -60,40 +74,53 @@ def bisect_offsets(decide_many, brackets, resolution):
     return {key: -(low + high) / 2 for key, (low, high) in bounds.items()}
 
 
-def trim_figures(offsets, code):
+def step_pairs(table=None):
+    """Neighbouring codes whose step the bench measures: both ends and across the largest carry."""
+    table = trim.TABLE if table is None else table
+    carry = 2 ** (trim.ARRAY_BITS - 1)
+    below = max(code for code, word in enumerate(table) if word < carry)
+    return [(0, 1), (below, below + 1), (trim.PIN_CODES - 2, trim.PIN_CODES - 1)]
+
+
+def trim_figures(offsets, code, pairs=None):
     """Figures of the trim bench from the measured offsets in volts, printed in mV.
 
-    offsets holds 'found' and 'below' (codes code and code - 1), 'middle' (code 16),
-    'lowest' and 'highest' (codes 0 and 31), and may hold 'ha_first' (found code at 29 mV
-    common mode), 'la' (found code in LA) and 'forced_pos' and 'forced_neg' (the offset left
-    after a search with a large offset forced onto the input, forced offset included).
+    offsets holds 'found' (the found code's normal word), 'code0', 'code16' and 'code31' (normal
+    words of the end and middle codes), 'ha_first' (found code at 29 mV common mode) and 'la'
+    (found code in LA), and may hold 'forced_pos' and 'forced_neg' (the offset left after a search
+    with a large offset forced onto the input, forced offset included) and 'code<c>' for the codes
+    of the step pairs.
     """
-    reach = min(offsets["lowest"] - offsets["middle"], offsets["middle"] - offsets["highest"])
+    middle = offsets[f"code{trim.MID_CODE}"]
+    lowest, highest = offsets["code0"], offsets[f"code{trim.PIN_CODES - 1}"]
     figures = {
         "offset_after_mv": abs(offsets["found"]) * 1e3,
-        "reach_mv": reach * 1e3,
-        "offset_untrimmed_mv": offsets["middle"] * 1e3,
+        "reach_mv": min(lowest - middle, middle - highest) * 1e3,
+        "offset_untrimmed_mv": middle * 1e3,
         "trim_code": code,
+        "ha_offset_shift_mv": (offsets["ha_first"] - offsets["found"]) * 1e3,
+        "la_ha_offset_mv": (offsets["la"] - offsets["found"]) * 1e3,
     }
-
-    # shifts measured on the nominal circuit only
-    if "ha_first" in offsets:
-        figures["ha_offset_shift_mv"] = (offsets["ha_first"] - offsets["found"]) * 1e3
-    if "la" in offsets:
-        figures["la_ha_offset_mv"] = (offsets["la"] - offsets["found"]) * 1e3
 
     # offset left by the search over the whole reach, worst of both signs
     forced = [abs(offsets[key]) for key in ("forced_pos", "forced_neg") if key in offsets]
     if forced:
         figures["forced_residual_mv"] = max(forced) * 1e3
 
-    # no step below code 0
-    if "below" in offsets:
-        figures["step_zero_mv"] = (offsets["below"] - offsets["found"]) * 1e3
+    # steps between neighbouring codes, where all of a pair was measured
+    pairs = step_pairs() if pairs is None else pairs
+    measured = [(low, high) for low, high in pairs if f"code{low}" in offsets and f"code{high}" in offsets]
+    if measured:
+        if len(measured) != len(pairs):
+            raise KeyError(f"step pairs measured only in part: {measured} of {pairs}")
+        step_values = [offsets[f"code{low}"] - offsets[f"code{high}"] for low, high in measured]
+        figures["step_max_mv"] = max(step_values) * 1e3
+        figures["step_min_mv"] = min(step_values) * 1e3
     return figures
 
 
-def word_bits(pin_code):
-    """Bits TW0..TW6 of the array word for a pin code."""
-    word = trim.array_word(pin_code)
+def word_bits(word):
+    """Bits TW0..TW8 of an array word."""
+    if not 0 <= word < 2**trim.ARRAY_BITS:
+        raise ValueError(f"array word {word} outside 0..{2**trim.ARRAY_BITS - 1}")
     return [(word >> bit) & 1 for bit in range(trim.ARRAY_BITS)]

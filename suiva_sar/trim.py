@@ -1,25 +1,384 @@
-"""Offset-trim table and the tester's trim search"""
+"""Offset-trim tables and the tester's trim search"""
+
+import math
+import re
 
 PIN_CODES = 32
-ARRAY_BITS = 7
+ARRAY_BITS = 9
 MID_CODE = PIN_CODES // 2
+TOP_WORD = 2**ARRAY_BITS - 1
 
-# array word for pin offsets 0..15 above the middle, mirrored below it
-_STEPS_UP = (0, 1, 2, 3, 4, 5, 6, 7, 8, 10, 12, 15, 19, 25, 38, 63)
+# array bits TW0..TW8 in units of one 0.15/0.5 um finger
+# The two fine bits are shorter fingers whose switched part follows L - 0.065 um.
+BIT_UNITS = (0.264, 0.494, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0)
+
+# fixed Di capacitance A in units and slope K in V at each corner
+# Fitted with fit_model to the offsets of the nominal trim bench (tools/gen_trim_table.py --fit).
+ARRAY_MODEL = {
+    "ss_cold": {"fixed": 132.21, "slope": 35.449e-3},
+    "tt": {"fixed": 129.78, "slope": 43.451e-3},
+    "ff_hot": {"fixed": 128.17, "slope": 51.289e-3},
+}
+
+# plan budgets, and the specification's limit on the trimmed offset
+STEP_MAX_V = 2.8e-3
+REACH_MIN_V = 30e-3
+RESIDUAL_MAX_V = 1.4e-3
+RESIDUAL_LIMIT_V = 1.5e-3
+# untrimmed offsets over which the residual budget holds
+OFFSET_SPAN_V = 30e-3
 
 
-def array_word(pin_code):
-    """Map the offset-binary pin code onto the 7-bit array word (P side gets the word, N side its complement)."""
+def word_units(word, bits=BIT_UNITS):
+    """Units that a word moves from DP to DN."""
+    if not 0 <= word < 2 ** len(bits):
+        raise ValueError(f"array word {word} outside 0..{2 ** len(bits) - 1}")
+    return sum(weight for bit, weight in enumerate(bits) if word >> bit & 1)
+
+
+def log_ratio(word, fixed, bits=BIT_UNITS):
+    """ln(C_DP / C_DN) for a word; the trim offset is K times this, and falls as the word grows."""
+    units = word_units(word, bits)
+    return math.log((fixed + sum(bits) - units) / (fixed + units))
+
+
+def trim_offset(word, model, bits=BIT_UNITS):
+    """Offset that a word adds at a corner, V."""
+    return model["slope"] * log_ratio(word, model["fixed"], bits)
+
+
+# table construction
+# Grid points are the words in the order of their units, so the offset falls with the index at
+# every corner. Each constraint is checked at every corner of the model.
+
+def _grid(models, bits):
+    words = sorted(range(2 ** len(bits)), key=lambda word: word_units(word, bits))
+    return {"words": words, "offsets": {corner: [trim_offset(word, model, bits) for word in words]
+                                        for corner, model in models.items()}}
+
+
+def _gap_fits(grid, high, low, scale):
+    """Whether two neighbouring points of the search leave the residual budget wherever it applies."""
+    for values in grid["offsets"].values():
+        # a corner bounds a gap when an untrimmed offset within the span can end in it
+        if values[low] <= OFFSET_SPAN_V and values[high] >= -OFFSET_SPAN_V:
+            if values[high] - values[low] > scale * RESIDUAL_MAX_V:
+                return False
+    return True
+
+
+def _step_fits(grid, high, low, scale):
+    return all(values[high] - values[low] <= scale * STEP_MAX_V for values in grid["offsets"].values())
+
+
+def _between(grid, high, low, scale):
+    """Grid index between high and low (high first) nearest their middle with both gaps in budget."""
+    values = grid["offsets"][max(grid["offsets"], key=lambda corner: grid["offsets"][corner][0])]
+    middle = (values[high] + values[low]) / 2
+    best = None
+    for index in range(high + 1, low):
+        if _gap_fits(grid, high, index, scale) and _gap_fits(grid, index, low, scale):
+            if best is None or abs(values[index] - middle) < abs(values[best] - middle):
+                best = index
+    return best
+
+
+def _walk(grid, start, codes, direction, scale):
+    """Place codes one after another from start, each as far as the budgets allow.
+
+    direction +1 places higher codes (lower offset), -1 lower codes. Returns the word indices and
+    the shifted indices between each pair, or None when the array runs out.
+    """
+    size = len(grid["words"])
+    placed, between = [start], []
+    for _ in range(codes):
+        here = placed[-1]
+        # the farthest point within one step, then inward
+        there = here + direction
+        while 0 <= there + direction < size and _step_fits(grid, *sorted((here, there + direction)), scale):
+            there += direction
+        found = None
+        while found is None and abs(there - here) > 1:
+            high, low = sorted((here, there))
+            middle = _between(grid, high, low, scale)
+            if middle is not None:
+                found = (there, middle)
+            there -= direction
+        if found is None:
+            return None
+        placed.append(found[0])
+        between.append(found[1])
+    return placed, between
+
+
+def _tables(grid, start, scale):
+    upper = _walk(grid, start, PIN_CODES - 1 - MID_CODE, +1, scale)
+    lower = _walk(grid, start, MID_CODE, -1, scale)
+    if upper is None or lower is None:
+        return None
+    placed = lower[0][::-1] + upper[0][1:]
+    between = lower[1][::-1] + upper[1]
+
+    # the last code has no higher neighbour: half its lower step beyond it, as far as the array goes
+    # The search never applies this word, because it never tests the last code.
+    values = next(iter(grid["offsets"].values()))
+    target = values[placed[-1]] - (values[placed[-2]] - values[placed[-1]]) / 2
+    last = min(range(placed[-1] + 1, len(values)), key=lambda index: abs(values[index] - target),
+               default=placed[-1])
+    between.append(last)
+    return (tuple(grid["words"][index] for index in placed), tuple(grid["words"][index] for index in between))
+
+
+def build_tables(models=None, bits=BIT_UNITS):
+    """Normal and shifted tables with equal offset steps, from the quantized words.
+
+    Each code is placed as far from its neighbour as the step and residual budgets allow at every
+    corner, with both budgets scaled together, and the tables with the best worst relative margin
+    are taken, over the scale and over the word of the middle code. The reach is a
+    limit of the specification, so where the plan's budgets cannot give it they are widened, and
+    the reach is then balanced against the specification's residual limit instead.
+    """
+    models = dict(models or ARRAY_MODEL)
+    grid = _grid(models, bits)
+    values = next(iter(grid["offsets"].values()))
+    middle = min(range(len(values)), key=lambda index: abs(values[index]))
+    widest = RESIDUAL_LIMIT_V / RESIDUAL_MAX_V
+    ranked = {}
+
+    def rank(scale, start):
+        if (scale, start) not in ranked:
+            tables = _tables(grid, start, scale) if 0 <= start < len(values) else None
+            if tables is None:
+                ranked[(scale, start)] = ((-1, -math.inf), None)
+            else:
+                margin = margins(*tables, models=models, bits=bits)
+                if min(margin.values()) >= 0:
+                    key = (1, min(margin.values()))
+                else:
+                    limit = 1 - (1 - margin["residual"]) * RESIDUAL_MAX_V / RESIDUAL_LIMIT_V
+                    key = (0, min(margin["reach"], limit))
+                ranked[(scale, start)] = (key, tables)
+        return ranked[(scale, start)]
+
+    def search(starts, shifts):
+        coarse = [min(0.9 + 0.02 * index, widest) for index in range(int((widest - 0.9) / 0.02) + 2)]
+        best = max(((scale, start) for scale in coarse for start in starts), key=lambda point: rank(*point)[0])
+        fine = [(min(max(best[0] + 0.005 * step, 0.9), widest), best[1] + shift)
+                for step in range(-4, 5) for shift in shifts]
+        return rank(*max(fine + [best], key=lambda point: rank(*point)[0]))[1]
+
+    # scan the budget scale and the middle code's word, coarsely and then finely around the best
+    # The middle code's word is the one nearest zero offset, so that a part with little offset ends
+    # there with little left; with zero between two codes it would keep half a step. Only where
+    # that misses the reach is the middle code moved off zero: the residual budget is tight only
+    # where an untrimmed offset within the span can end, so a table centred off zero reaches farther.
+    best = search(range(middle - 1, middle + 2), (0,))
+    if best is not None and margins(*best, models=models, bits=bits)["reach"] < 0:
+        wide = search(range(middle - 64, middle + 65, 4), range(-4, 5))
+        if wide is not None and margins(*wide, models=models, bits=bits)["reach"] >= 0:
+            best = wide
+    if best is None or margins(*best, models=models, bits=bits)["reach"] < 0:
+        spread = _spread(grid)
+        if best is None or margins(*spread, models=models, bits=bits)["reach"] > margins(*best, models=models, bits=bits)["reach"]:
+            best = spread
+    return best
+
+
+def _spread(grid):
+    """Tables whose codes divide the array into equal offset steps, for an array too small for the reach.
+
+    The middle code takes the word nearest zero offset, so that a part with little offset ends there with
+    little left, and the step is the largest that keeps both end codes on the array, the last one a word
+    short of its end, where its shifted word goes. Every other code takes the word nearest its share and
+    each shifted word the one nearest halfway to the next code, at the first corner of the model.
+    """
+    values = next(iter(grid["offsets"].values()))
+
+    def nearest(target):
+        return min(range(len(values)), key=lambda index: abs(values[index] - target))
+
+    # codes from the highest offset (code 0) down to the lowest (the last code)
+    zero = values[nearest(0.0)]
+    step = min((values[0] - zero) / MID_CODE, (zero - values[-2]) / (PIN_CODES - 1 - MID_CODE))
+    targets = [zero + (MID_CODE - code) * step for code in range(PIN_CODES)]
+    placed = [nearest(target) for target in targets]
+    between = [nearest((targets[code] + targets[code + 1]) / 2) for code in range(PIN_CODES - 1)]
+    between.append(len(values) - 1)
+    if len(set(placed)) != PIN_CODES or any(not low < middle < high for low, middle, high in zip(placed, between, placed[1:])):
+        raise ValueError("the array is too coarse for equal steps over its range")
+    return (tuple(grid["words"][index] for index in placed), tuple(grid["words"][index] for index in between))
+
+
+# table checks
+
+def offsets(table, model, bits=BIT_UNITS):
+    """Trim offset of each word of a table at one corner, V."""
+    return [trim_offset(word, model, bits) for word in table]
+
+
+def steps(normal, model, bits=BIT_UNITS):
+    """Offset step from each code to the next, V."""
+    values = offsets(normal, model, bits)
+    return [high - low for high, low in zip(values, values[1:])]
+
+
+def shifts(normal, shifted, model, bits=BIT_UNITS):
+    """Offset by which each code's shifted word sits below its normal word, V."""
+    return [high - low for high, low in zip(offsets(normal, model, bits), offsets(shifted, model, bits))]
+
+
+def reach(normal, model, bits=BIT_UNITS):
+    """Offset that the end codes cancel from the middle code, the smaller side, V."""
+    values = offsets(normal, model, bits)
+    return min(values[0] - values[MID_CODE], values[MID_CODE] - values[-1])
+
+
+def found_code(shifted_offsets, untrimmed):
+    """Code that the search ends on for an untrimmed offset, without noise."""
+    for code, value in enumerate(shifted_offsets[:-1]):
+        if untrimmed + value <= 0:
+            return code
+    return len(shifted_offsets) - 1
+
+
+def worst_residual(normal, shifted, model, bits=BIT_UNITS, span=OFFSET_SPAN_V):
+    """Largest offset left after the search for any untrimmed offset within +-span, V.
+
+    The search ends on code c when the cancelling offset x = -Vos lies between the shifted offsets
+    of c and c - 1, and leaves T(normal c) - x, so the worst lies at an end of one of these intervals.
+    """
+    normal_offsets = offsets(normal, model, bits)
+    shifted_offsets = offsets(shifted, model, bits)
+    edges = [math.inf] + shifted_offsets[:-1] + [-math.inf]
+    worst = 0.0
+    for code in range(PIN_CODES):
+        high, low = min(edges[code], span), max(edges[code + 1], -span)
+        if high < low:
+            continue
+        worst = max(worst, abs(normal_offsets[code] - high), abs(normal_offsets[code] - low))
+    return worst
+
+
+def margins(normal, shifted, models=None, bits=BIT_UNITS):
+    """Relative margin of the step, residual and reach budgets, the worst corner of each."""
+    models = models or ARRAY_MODEL
+    step = max(max(steps(normal, model, bits)) for model in models.values())
+    residual = max(worst_residual(normal, shifted, model, bits) for model in models.values())
+    least = min(reach(normal, model, bits) for model in models.values())
+    return {"step": 1 - step / STEP_MAX_V, "residual": 1 - residual / RESIDUAL_MAX_V,
+            "reach": least / REACH_MIN_V - 1}
+
+
+def report(normal, shifted, models=None, bits=BIT_UNITS):
+    """Step, shift, reach and residual of both tables at each corner, mV."""
+    rows = {}
+    for corner, model in (models or ARRAY_MODEL).items():
+        corner_steps = steps(normal, model, bits)
+        corner_shifts = shifts(normal, shifted, model, bits)[:-1]
+        rows[corner] = {
+            "step_max_mv": max(corner_steps) * 1e3,
+            "step_min_mv": min(corner_steps) * 1e3,
+            "shift_min_mv": min(corner_shifts) * 1e3,
+            "shift_max_mv": max(corner_shifts) * 1e3,
+            "reach_mv": reach(normal, model, bits) * 1e3,
+            "residual_mv": worst_residual(normal, shifted, model, bits) * 1e3,
+        }
+    return rows
+
+
+TABLE, SHIFTED_TABLE = build_tables()
+
+
+def array_word(pin_code, shifted=False):
+    """Array word of a pin code, from the shifted table in the tester state (DN gets the word, DP its complement)."""
     if not 0 <= pin_code < PIN_CODES:
         raise ValueError(f"pin code {pin_code} outside 0..{PIN_CODES - 1}")
-    above = pin_code - MID_CODE
-    if above >= 0:
-        return 64 + _STEPS_UP[above]
-    return 63 - _STEPS_UP[-above - 1]
+    return (SHIFTED_TABLE if shifted else TABLE)[pin_code]
 
 
-TABLE = tuple(array_word(code) for code in range(PIN_CODES))
+def shift_v(pin_code, corner):
+    """Offset by which the shifted word of a code sits below its normal word, from the model at a corner, V."""
+    if corner not in ARRAY_MODEL:
+        raise ValueError(f"no array model for corner {corner!r}: fit one from a nominal trim bench run")
+    return shifts(TABLE, SHIFTED_TABLE, ARRAY_MODEL[corner])[pin_code]
 
+
+# fit of the array model to measured offsets
+
+def _golden(function, low, high, rounds=60):
+    """Minimum of a function of one variable on [low, high]."""
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(rounds):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if function(left) < function(right):
+            high = right
+        else:
+            low = left
+    return (low + high) / 2
+
+
+def fit_model(points, bits=BIT_UNITS, free_bits=(), fixed_range=(5.0, 500.0)):
+    """Fit Vos(word) = V0 + K ln((A + W - w)/(A + w)) to (word, offset in V) pairs.
+
+    Returns {"fixed": A, "slope": K, "offset": V0, "rms": fit error in V, "bits": the weights}.
+    For each A the fit is linear in V0 and K, and A is found by a golden-section search. The
+    weights of free_bits are fitted too, one after another over a few rounds, within half and
+    twice their given value; they need words that set and clear each of them.
+    """
+    points = [(int(word), float(value)) for word, value in points]
+    if len({word_units(word, bits) for word, _ in points}) < 3 + len(free_bits):
+        raise ValueError(f"need offsets at {3 + len(free_bits)} or more distinct words, got {points}")
+    for bit in free_bits:
+        if len({word >> bit & 1 for word, _ in points}) < 2:
+            raise ValueError(f"bit {bit} is the same in every word, so its weight cannot be fitted")
+
+    def linear(fixed, weights):
+        xs = [log_ratio(word, fixed, weights) for word, _ in points]
+        ys = [value for _, value in points]
+        mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+        slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
+        offset = mean_y - slope * mean_x
+        return sum((offset + slope * x - y) ** 2 for x, y in zip(xs, ys)), slope, offset
+
+    def best_fixed(weights):
+        return math.exp(_golden(lambda log_fixed: linear(math.exp(log_fixed), weights)[0],
+                                *map(math.log, fixed_range)))
+
+    # fit A, then each free weight in turn
+    weights = list(bits)
+    for _ in range(4 if free_bits else 1):
+        for bit in free_bits:
+            def error(weight, bit=bit):
+                trial = weights[:bit] + [weight] + weights[bit + 1:]
+                return linear(best_fixed(trial), trial)[0]
+            weights[bit] = _golden(error, bits[bit] / 2, bits[bit] * 2, rounds=30)
+    fixed = best_fixed(weights)
+    error, slope, offset = linear(fixed, weights)
+    if slope <= 0:
+        raise ValueError(f"offsets do not fall with the word: K = {slope * 1e3:.3f} mV")
+    return {"fixed": fixed, "slope": slope, "offset": offset, "rms": math.sqrt(error / len(points)),
+            "bits": tuple(weights)}
+
+
+_BENCH_OFFSET = re.compile(r"^offset at code (\d+) \(word (\d+)\): ([-+]?\d+\.\d+) mV$")
+
+
+def read_offsets(text):
+    """(word, offset in V) pairs from the lines that the nominal trim bench prints for the fit."""
+    points = []
+    for line in text.splitlines():
+        if not line.startswith("offset at code"):
+            continue
+        match = _BENCH_OFFSET.match(line.strip())
+        if not match:
+            raise ValueError(f"unreadable offset line: {line!r}")
+        points.append((int(match[2]), float(match[3]) * 1e-3))
+    if not points:
+        raise ValueError("no offsets at codes in the bench log")
+    return points
+
+
+# tester's search
 
 def majority(bits, votes=None):
     """Return the majority of an odd number `votes` of 0/1 decisions (all of bits by default).
@@ -56,7 +415,9 @@ def search_trim(decide, votes=7, codes=PIN_CODES):
 
     decide(code, votes) returns up to `votes` comparator decisions (1 means INP above INN)
     with that code applied, enough to settle their majority. The comparator decides 1 when Vid + Vos > 0, and a
-    higher code lowers Vos, so a majority of 1 means the code is too low.
+    higher code lowers Vos, so a majority of 1 means the code is too low. The search ends on the lowest
+    code whose majority is 0; with the shifted words applied, that code's normal word leaves at most
+    about half a step.
     """
     low, high = 0, codes - 1
     while low < high:
@@ -66,3 +427,28 @@ def search_trim(decide, votes=7, codes=PIN_CODES):
         else:
             high = middle
     return low
+
+
+def search_trim_many(decisions, keys, votes=7, codes=PIN_CODES):
+    """Run one search_trim for each key side by side, every step of every search in one call.
+
+    decisions(requests) takes {key: (code, count)} and returns {key: count decisions}. Each step
+    asks one more than half of votes first, and all of votes again only for the keys whose
+    decisions disagree, as settled_votes does.
+    """
+    bounds = {key: (0, codes - 1) for key in keys}
+    while True:
+        open_keys = [key for key, (low, high) in bounds.items() if low < high]
+        if not open_keys:
+            return {key: low for key, (low, _) in bounds.items()}
+        middles = {key: sum(bounds[key]) // 2 for key in open_keys}
+        bits = decisions({key: (middles[key], votes // 2 + 1) for key in open_keys})
+        split = [key for key in open_keys if len(set(bits[key])) > 1]
+        if split:
+            bits.update(decisions({key: (middles[key], votes) for key in split}))
+        for key in open_keys:
+            low, high = bounds[key]
+            if majority(bits[key], votes):
+                bounds[key] = (middles[key] + 1, high)
+            else:
+                bounds[key] = (low, middles[key])

@@ -4,8 +4,9 @@ LSB_V = 2.0 / 1024
 
 # switched capacitors in Cu, after decisions 1 to 10
 CAPACITORS_CU = (218, 134, 72, 38, 20, 14, 8, 4, 2, 1)
-DUMMY_CU = 1
-TOTAL_CU = sum(CAPACITORS_CU) + DUMMY_CU
+# the last unit is the top-plate parasitic, not a drawn plate
+PARASITIC_CU = 1
+TOTAL_CU = sum(CAPACITORS_CU) + PARASITIC_CU
 
 # code weight of each of the eleven decisions
 WEIGHTS = tuple(2 * size for size in CAPACITORS_CU) + (1,)

@@ -68,6 +68,20 @@ def test_bisection_takes_a_resolution_per_key():
         comparator.bisect_offsets(synthetic(offsets), brackets, {"fine": 0.01e-3})
 
 
+def test_bisection_takes_the_wide_bracket_only_where_needed():
+    offsets = {"near": 1.2e-3, "far": -23.4e-3}
+    calls = []
+    found = comparator.bisect_offsets(synthetic(offsets, calls), {key: (-0.005, 0.005) for key in offsets}, 0.01e-3,
+                                      wide={key: (-0.05, 0.05) for key in offsets})
+    for key, volts in offsets.items():
+        assert found[key] == pytest.approx(volts, abs=0.01e-3)
+    assert calls[:2] == [4, 2]
+    with pytest.raises(comparator.OutsideBracket):
+        comparator.bisect_offsets(synthetic({"far": 60e-3}), {"far": (-0.005, 0.005)}, 1e-5, wide={"far": (-0.05, 0.05)})
+    with pytest.raises(comparator.OutsideBracket):
+        comparator.bisect_offsets(synthetic({"far": 20e-3}), {"far": (-0.005, 0.005)}, 1e-5)
+
+
 def test_bisection_fails_outside_bracket():
     with pytest.raises(comparator.SimulationError):
         comparator.bisect_offsets(synthetic({"far": 40e-3}), {"far": (-0.01, 0.01)}, 1e-5)
@@ -90,49 +104,64 @@ def test_bisection_rejects_bad_arguments():
 
 # trim figures
 def offsets_mv(**changes):
-    offsets = {"found": -0.3, "below": 0.5, "middle": 2.0, "lowest": 40.0, "highest": -36.0,
-               "ha_first": -0.9, "la": 1.7}
+    offsets = {"found": -0.3, "code16": 2.0, "code0": 40.0, "code31": -36.0, "ha_first": -0.9, "la": 1.7}
     offsets.update(changes)
-    return {key: value * 1e-3 for key, value in offsets.items()}
+    return {key: value * 1e-3 for key, value in offsets.items() if value is not None}
+
+
+STEPS = {"code1": 37.5, "code15": 4.6, "code30": -33.4}
 
 
 def test_trim_figures_known_values():
-    figures = comparator.trim_figures(offsets_mv(), 18)
+    figures = comparator.trim_figures(offsets_mv(**STEPS), 18, pairs=[(0, 1), (15, 16), (30, 31)])
     assert figures["offset_after_mv"] == pytest.approx(0.3)
-    assert figures["step_zero_mv"] == pytest.approx(0.8)
     assert figures["offset_untrimmed_mv"] == pytest.approx(2.0)
     assert figures["ha_offset_shift_mv"] == pytest.approx(-0.6)
     assert figures["la_ha_offset_mv"] == pytest.approx(2.0)
+    assert figures["step_max_mv"] == pytest.approx(2.6)
+    assert figures["step_min_mv"] == pytest.approx(2.5)
     assert figures["trim_code"] == 18
+
+
+def test_step_max_takes_the_largest_in_both_orders():
+    pairs = [(0, 1), (15, 16), (30, 31)]
+    wide_end = comparator.trim_figures(offsets_mv(**(STEPS | {"code1": 37.1})), 18, pairs=pairs)
+    assert wide_end["step_max_mv"] == pytest.approx(2.9)
+    wide_last = comparator.trim_figures(offsets_mv(**(STEPS | {"code30": -32.9})), 18, pairs=pairs)
+    assert wide_last["step_max_mv"] == pytest.approx(3.1)
+    assert wide_last["step_min_mv"] == pytest.approx(2.5)
+    reversed_pairs = comparator.trim_figures(offsets_mv(**(STEPS | {"code30": -32.9})), 18, pairs=pairs[::-1])
+    assert reversed_pairs["step_max_mv"] == pytest.approx(3.1)
+
+
+def test_a_falling_step_reads_negative():
+    figures = comparator.trim_figures(offsets_mv(**(STEPS | {"code15": 1.5})), 18, pairs=[(0, 1), (15, 16), (30, 31)])
+    assert figures["step_min_mv"] == pytest.approx(-0.5)
+
+
+def test_step_pairs_measured_in_part_fail():
+    offsets = offsets_mv(**(STEPS | {"code30": None}))
+    with pytest.raises(KeyError):
+        comparator.trim_figures(offsets, 18, pairs=[(0, 1), (15, 16), (30, 31)])
+
+
+def test_trim_figures_without_step_codes_leave_the_steps_out():
+    figures = comparator.trim_figures(offsets_mv(), 18, pairs=[(0, 1), (15, 16), (30, 31)])
+    assert "step_max_mv" not in figures and "step_min_mv" not in figures
 
 
 def test_reach_takes_the_smaller_side_in_both_orders():
     assert comparator.trim_figures(offsets_mv(), 18)["reach_mv"] == pytest.approx(38.0)
-    flipped = offsets_mv(lowest=33.0, highest=-45.0)
+    flipped = offsets_mv(code0=33.0, code31=-45.0)
     assert comparator.trim_figures(flipped, 18)["reach_mv"] == pytest.approx(31.0)
 
 
-def test_trim_figures_without_lower_code_leave_step_out():
-    offsets = offsets_mv()
-    del offsets["below"]
-    assert "step_zero_mv" not in comparator.trim_figures(offsets, 0)
-
-
 def test_trim_figures_need_the_row_offsets():
-    for key in ("found", "middle", "lowest", "highest"):
+    for key in ("found", "code16", "code0", "code31", "ha_first", "la"):
         offsets = offsets_mv()
         del offsets[key]
         with pytest.raises(KeyError):
             comparator.trim_figures(offsets, 18)
-
-
-def test_trim_figures_leave_out_shifts_not_measured():
-    offsets = offsets_mv()
-    for key in ("la", "ha_first", "below"):
-        del offsets[key]
-    figures = comparator.trim_figures(offsets, 18)
-    assert "la_ha_offset_mv" not in figures and "ha_offset_shift_mv" not in figures
-    assert "step_zero_mv" not in figures
 
 
 def test_forced_residual_takes_the_larger_magnitude_in_both_orders():
@@ -143,15 +172,28 @@ def test_forced_residual_takes_the_larger_magnitude_in_both_orders():
     assert "forced_residual_mv" not in comparator.trim_figures(offsets_mv(), 18)
 
 
+def test_step_pairs_straddle_the_largest_carry():
+    pairs = comparator.step_pairs()
+    assert pairs[0] == (0, 1) and pairs[-1] == (30, 31)
+    low, high = pairs[1]
+    assert high == low + 1
+    assert trim.TABLE[low] < 256 <= trim.TABLE[high]
+    table = tuple(range(100, 420, 10))
+    assert comparator.step_pairs(table)[1] == (15, 16)
+
+
 # word bits
-def test_word_bits_follow_the_table():
-    middle = comparator.word_bits(trim.MID_CODE)
-    assert middle[6] == 1 and sum(bit << index for index, bit in enumerate(middle)) == trim.TABLE[trim.MID_CODE]
-    assert comparator.word_bits(trim.MID_CODE - 1)[6] == 0
-    assert comparator.word_bits(0) == [0] * 7
-    assert comparator.word_bits(trim.PIN_CODES - 1) == [1] * 7
+def test_word_bits_follow_the_word():
+    middle = comparator.word_bits(trim.TABLE[trim.MID_CODE])
+    assert sum(bit << index for index, bit in enumerate(middle)) == trim.TABLE[trim.MID_CODE]
+    assert comparator.word_bits(256) == [0] * 8 + [1]
+    assert comparator.word_bits(255) == [1] * 8 + [0]
+    assert comparator.word_bits(0) == [0] * 9
+    assert comparator.word_bits(511) == [1] * 9
     with pytest.raises(ValueError):
-        comparator.word_bits(trim.PIN_CODES)
+        comparator.word_bits(512)
+    with pytest.raises(ValueError):
+        comparator.word_bits(-1)
 
 
 def test_search_on_synthetic_comparator_lands_beside_zero():
@@ -183,3 +225,32 @@ def test_run_reports_a_stalled_transient(tmp_path):
     deck = "* stalled\nV1 a 0 1\nR1 a 0 1k\n.control\necho \"doAnalyses: TRAN:  Timestep too small; time = 1e-06\"\n.endc\n.end\n"
     with pytest.raises(spice.TimestepTooSmall):
         spice.run_log(deck, tmp_path, "stalled")
+
+
+# brackets of the trim bench
+def load_trim_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("trim_bench", Path(__file__).parent.parent / "benches" / "trim.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_predicted_bracket_centres_on_the_model(monkeypatch):
+    bench = load_trim_bench()
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff_hot")
+    model = trim.ARRAY_MODEL["ff_hot"]
+    low, high = bench.predicted(trim.TABLE[0], found=16)
+    expected = trim.trim_offset(trim.TABLE[0], model) - trim.trim_offset(trim.TABLE[16], model)
+    assert (low + high) / 2 == pytest.approx(-expected)
+    assert expected > 30e-3
+    assert high - low == pytest.approx(2 * bench.NARROW)
+    low, high = bench.predicted(trim.TABLE[20], forced=-30e-3, found=16)
+    assert (low + high) / 2 == pytest.approx(30e-3 - trim.trim_offset(trim.TABLE[20], model)
+                                             + trim.trim_offset(trim.TABLE[16], model))
+
+
+def test_predicted_bracket_is_wide_without_a_model(monkeypatch):
+    bench = load_trim_bench()
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit_corner")
+    assert bench.predicted(trim.TABLE[0], found=16) == (-bench.WIDE, bench.WIDE)

@@ -10,7 +10,7 @@
   logic [10:1] sw_n;
   logic        clkc;
   logic        mode;
-  logic [6:0]  trim_word;
+  logic [8:0]  trim_word;
 
   sar_logic dut (
       .clk(clk), .sample(sample), .rst_n(rst_n), .trim(trim), .cmp(cmp),

@@ -20,12 +20,13 @@ import gen_trim_table  # noqa: E402
 
 
 def write_expected_table(workdir):
-    """Write the expected trim words and say whether the committed include is current."""
+    """Write the expected trim words, normal then shifted, and say whether the committed include is current."""
     hex_file = workdir / "trim_expected.hex"
-    gen_trim_table.check_table(gen_trim_table.TABLE)
-    hex_file.write_text(gen_trim_table.render_hex(gen_trim_table.TABLE))
+    normal, shifted = gen_trim_table.TABLE, gen_trim_table.SHIFTED_TABLE
+    gen_trim_table.check_table(normal, shifted)
+    hex_file.write_text(gen_trim_table.render_hex(normal) + gen_trim_table.render_hex(shifted))
     committed = RTL / "trim_table.svh"
-    current = committed.exists() and committed.read_text() == gen_trim_table.render_svh(gen_trim_table.TABLE)
+    current = committed.exists() and committed.read_text() == gen_trim_table.render_svh(normal, shifted)
     return hex_file, current
 
 
@@ -61,7 +62,7 @@ def main():
     parser.add_argument("--workdir", type=Path, default=os.environ.get("SIGNOFF_DIR"),
                         help="folder for the compiled benches (default: $SIGNOFF_DIR or a new temporary folder)")
     args = parser.parse_args()
-    workdir = args.workdir or Path(tempfile.mkdtemp(prefix="sar_logic_tb_"))
+    workdir = (args.workdir or Path(tempfile.mkdtemp(prefix="sar_logic_tb_"))).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
 
     totals = dict.fromkeys(TOTALS, 0)

@@ -25,11 +25,11 @@ module tb_reset;
   end
 
   // Gather every output bit
-  function automatic logic [42:0] outputs();
+  function automatic logic [44:0] outputs();
     outputs = {d, done, cmp_out, track, track_n, sw_p, sw_n, clkc, mode, trim_word};
   endfunction
 
-  function automatic int count_unknown(input logic [42:0] bits);
+  function automatic int count_unknown(input logic [44:0] bits);
     count_unknown = 0;
     for (int i = 0; i < $bits(bits); i++)
       if (bits[i] === 1'bx || bits[i] === 1'bz) count_unknown++;

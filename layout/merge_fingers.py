@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+"""Merge the extracted fingers of the comparator core"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)$")
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SUMMED = ("w", "ng", "as", "ad", "ps", "pd")
+
+
+def value(text):
+    match = NUMBER.match(text.strip().lower())
+    if not match:
+        raise ValueError(f"cannot read the number {text!r}")
+    return float(match[1]) * SCALE[match[2]]
+
+
+def parse_mos(line):
+    """Name, drain, gate, source, bulk, model and parameters of one MOS card, or None for another card."""
+    words = line.split()
+    if len(words) < 6 or not words[0][0] in "Xx" or words[5] not in MOS_MODELS:
+        return None
+    parameters = {}
+    for word in words[6:]:
+        if "=" not in word:
+            raise ValueError(f"cannot read the parameter {word!r} in: {line.strip()}")
+        key, text = word.split("=", 1)
+        parameters[key.lower()] = text
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise ValueError(f"no {key} in: {line.strip()}")
+    return words[0], words[1], words[2], words[3], words[4], words[5], parameters
+
+
+def merge(text):
+    """Return the netlist with every set of parallel fingers written as one multi-finger device."""
+    groups, order, others = {}, [], []
+    for line in text.splitlines():
+        card = parse_mos(line)
+        if card is None:
+            others.append(line)
+            continue
+        name, drain, gate, source, bulk, model, parameters = card
+        fingers = int(value(parameters.get("ng", "1")))
+        width = value(parameters["w"]) / fingers
+        rest = tuple(sorted((key, text) for key, text in parameters.items() if key not in SUMMED + ("l",)))
+        key = (model, gate, bulk, frozenset((drain, source)), round(value(parameters["l"]), 12), round(width, 12), rest)
+        numbers = {field: value(parameters.get(field, "0")) for field in ("as", "ad", "ps", "pd")}
+        if key not in groups:
+            groups[key] = {"name": name, "drain": drain, "source": source, "w": 0.0, "ng": 0,
+                           "as": 0.0, "ad": 0.0, "ps": 0.0, "pd": 0.0, "l": parameters["l"], "rest": rest}
+            order.append(key)
+        group = groups[key]
+
+        # keep the first finger's orientation; a finger the other way round swaps its junctions
+        if drain != group["drain"] and drain != source:
+            numbers = {"as": numbers["ad"], "ad": numbers["as"], "ps": numbers["pd"], "pd": numbers["ps"]}
+        group["w"] += value(parameters["w"])
+        group["ng"] += fingers
+        for field, number in numbers.items():
+            group[field] += number
+
+    # write the merged devices where the first card stood
+    cards = []
+    for index, key in enumerate(order):
+        model, gate, bulk = key[0], key[1], key[2]
+        group = groups[key]
+        extra = "".join(f" {name}={text}" for name, text in group["rest"])
+        cards.append(f"XM{index} {group['drain']} {gate} {group['source']} {bulk} {model} w={group['w']:.6g}"
+                     f" l={group['l']} ng={group['ng']} as={group['as']:.6g} ad={group['ad']:.6g}"
+                     f" ps={group['ps']:.6g} pd={group['pd']:.6g}{extra}")
+    ends = next((index for index, line in enumerate(others) if line.lower().startswith(".ends")), None)
+    if ends is None:
+        raise ValueError("the netlist has no .ends")
+    return "\n".join(others[:ends] + cards + others[ends:]) + "\n", len(order)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlist", type=Path, help="extracted netlist")
+    parser.add_argument("output", type=Path)
+    args = parser.parse_args()
+    if not args.netlist.is_file():
+        sys.exit(f"merge_fingers: {args.netlist} does not exist")
+    text = args.netlist.read_text()
+    before = sum(parse_mos(line) is not None for line in text.splitlines())
+    if before == 0:
+        sys.exit(f"merge_fingers: {args.netlist} holds no MOS device")
+    merged, after = merge(text)
+    args.output.parent.mkdir(parents=True, exist_ok=True)
+    args.output.write_text(merged)
+    print(f"merge_fingers: {before} fingers into {after} devices, {args.output}")
+
+
+if __name__ == "__main__":
+    main()

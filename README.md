@@ -4,9 +4,11 @@ suiva-sar is a 10-bit, 50 kS/s differential SAR ADC hard macro on IHP SG13G2 for
 a wearable or implantable sensing chip. It samples a ±1.0 V differential input around 0.5 V onto two
 512-unit capacitor arrays and converts it in eleven comparator decisions with generalized non-binary weights,
 so the first six decisions carry redundancy. The comparator is a PMOS-input double-tail design that decides
-the first five steps in a low-energy mode (LA) and switches a mode capacitor onto its integrating nodes for
-the last six (HA), which halves its input-referred noise. Its offset is trimmed in production through five
-static pins.
+the first five steps in a low-energy mode (LA) and switches six times the capacitance onto its integrating
+nodes for the last six (HA), which halves its input-referred noise. Its latch fires at a level set by two
+released keepers, so its own mismatch is divided by a first-stage gain of at least 6 at every corner. Its
+offset is trimmed in production through five static pins, which a table maps onto a 9-bit capacitive array
+in equal offset steps.
 
 ```
  VIP --[bootstrapped switch]--+-- top plate P --+------------------+
@@ -20,9 +22,11 @@ static pins.
  CLK, SAMPLE, RST_N, TRIM[4:0] ------------------------------------------> sar_logic
 ```
 
-Every analog block is a hand-written SPICE subcircuit in `spice/` on sg13_lv MOS and cap_cmim. The logic in
-`rtl/` runs inside the transistor decks through ngspice's d_cosim (Icarus), and crosses into the analog
-blocks through sg13g2_stdcell cells simulated as transistors.
+Every analog block is a hand-written SPICE subcircuit in `spice/` on sg13_lv MOS and cap_cmim. The comparator
+core is drawn by `layout/comparator.py` from the kit's PCells, and every bench that holds the comparator
+simulates its extraction (capacitance only, with the parallel fingers merged). The logic in `rtl/` runs inside
+the transistor decks through ngspice's d_cosim (Icarus), and crosses into the analog blocks through
+sg13g2_stdcell cells simulated as transistors.
 
 ## Results
 
@@ -107,9 +111,14 @@ updated at r12. The code is the sum of the weights of the decisions that were 1.
 Hold SAMPLE high for more than one period to enter the tester state. The sampling switches then stay closed
 with every bottom plate at VREF, the comparator is in HA and evaluates once in every period, and CMP gives its
 decision. Drive both inputs to 1 mV, and binary-search TRIM (five steps) from the majority of seven CMP
-decisions at each code: a majority of 1 means the code is too low. `suiva_sar.trim.search_trim` is the search
-that the benches run: the `trim` bench on the comparator with its array load, and the `pin_trim` bench through
-the pins of the whole converter in the tester state.
+decisions at each code: a majority of 1 means the code is too low. Take the lowest code whose majority is 0.
+
+TRIM selects one of 32 words of the 9-bit trim array (`rtl/trim_table.svh`, generated from
+`suiva_sar/trim.py`), spaced in equal offset steps. In the tester state the logic applies a second table whose
+words lie half a step toward the next higher code, so the search ends on the code whose offset is within half
+a step of zero. A normal frame uses the first table. `suiva_sar.trim.search_trim` is the search that the
+benches run: the `trim` bench on the comparator with its array load, and the `pin_trim` bench through the
+pins of the whole converter in the tester state.
 
 ## Building and testing
 
@@ -132,13 +141,19 @@ tools/setup.sh && make check
 
 Other targets are `make rtl` (the logic image for d_cosim), `make logic-tb` (the Icarus testbenches),
 `make cdac` (regenerates `spice/cdac.sp`), `make trim-table` (regenerates `rtl/trim_table.svh` from
-`suiva_sar/trim.py`) and `make crossings` (each block's bench at the crossings of the supply and temperature
-ranges, outside CI). `signoff sim signoff/suiva_sar.toml BENCH --corner tt` runs one bench at one corner.
+`suiva_sar/trim.py`), `make layout` (the comparator core's GDS in `build/gds`), `make extracted` (its
+extraction with merged fingers), `make layout-rules` (the project's own LU.b and wide-metal checks),
+`make layout-png` (the layout picture), and, outside CI, `make crossings` (each block's bench at the crossings
+of the supply, temperature and passive ranges), `make trim-sweep` (forced offsets from -30 to +30 mV at
+ss_cold and ff_hot) and `make power-scan` (power over the input range). `signoff sim signoff/suiva_sar.toml
+BENCH --corner tt` runs one bench at one corner. `signoff/comparator.toml` signs off the drawn core alone
+(drc, lvs, extraction and its decision time).
 
 | Folder | Contents |
 |---|---|
 | `spice/` | blocks, one subcircuit a file, and the top level `suiva_sar.sp` |
 | `rtl/` | conversion logic, its trim table and its Icarus testbenches |
+| `layout/` | comparator core layout, its finger merge and the LU.b and wide-metal checks |
 | `benches/` | ngspice decks and command benches |
 | `suiva_sar/` | weights, trim search, offset and noise estimators, code density, SNDR |
 | `signoff/` | configuration, the locked limits and the pending list |

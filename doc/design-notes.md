@@ -203,3 +203,207 @@ most of it is the HA trim parts behind the HA switches. The fault stays in and i
 planted fault drives the HA switches from the inverted mode signal; it takes LA over HA to 1.68 and fails
 `energy_ratio`. (Runs: the faults check of `signoff run signoff/suiva_sar.toml`, in CI and with
 `--only faults`.)
+
+## Latch fired on leakage at fast and hot corners
+
+The second stage had no current of its own to overcome: its NMOS inputs pulled the small latch nodes
+down from VDDA as soon as they conducted, so the latch fired on subthreshold current integrated from Di = 0.
+On the nominal ff comparator at 1 mV common mode in HA, the latch nodes left VDDA when Di had reached 31 mV
+at 70 C (98 mV at 27 C), and the decision came at Di = 128 mV (178 mV), a first-stage gain of about 3 at
+ff_hot. (Run: a hand trip deck on the comparator of commit 3733fa4, the latch nodes and Di from the start of
+evaluation.) The untrimmed offset then spread to a sigma of 10.3 mV at ff_hot, and the trip level fell with
+the slower HA ramp, which is why HA did not halve the noise.
+
+Each latch node now has a keeper, a 0.15/10 um PMOS from VDDA that its own output inverter releases once the
+node falls. The latch cannot leave VDDA until an input carries more than the keeper current, so it fires at a
+Di level set by that balance and not by the ramp rate. The inputs became 0.3/1 um, the same gate area on Di as
+before, so the trim array sees the same fixed load. `benches/trip.sp` prints the levels at every corner; at
+ff_hot the latch nodes now leave VDDA at Di = 138 mV at 70 C and 181 mV at 27 C, and decide at 379 and 406 mV
+(`signoff sim signoff/suiva_sar.toml trip --corner ff_hot`, and the same with `--at temp=27`). Over 8 mismatch
+samples in HA at 1 mV common mode the untrimmed offset sigma is 1.10 mV at ff_hot and 0.99 mV at ss_cold
+(hand bisection runs on the `_mismatch` model sections, seeds 1 to 8).
+
+The trimmed offset's drift with temperature shows the same cause. On the ff process, four mismatch samples were
+trimmed at 27 C by the tester's search rule (lowest code whose decision at zero input is 0) and their offset
+was bisected at that code at 27 C and at 70 C:
+
+| Sample | Drift before, mV | Drift after, mV |
+|---|---|---|
+| 16 | -15.97 | -0.37 |
+| 1 | +6.39 | -0.23 |
+| 2 | +5.46 | +0.00 |
+| 3 | -5.00 | +0.19 |
+
+Before is the comparator and trim table of commit 3733fa4, after is this design with its 9-bit tables. (Hand
+runs on the `_mismatch` model sections at 1.32 V in HA at 1 mV common mode, seeds 16, 1, 2 and 3, one decision
+per search step.)
+
+## Tail node pulled below VSS
+
+The 0.15/10 um tail was clocked at its gate. As its long channel formed at each evaluation edge, the model
+drew part of the channel charge from the small tail node, which fell to -0.78 V at ff_hot, so up to 1.8 V
+stood across the input pair's gate oxide with an input at 1.0 V. A first fix kept the long gate at VSS and
+clocked a short switch above it, but then the long device's source jumped at each edge and the tail node fell
+to -1.45 V. The long sources now conduct all the time from VDDA, and the short switch below them does the
+clocking, so the long channel never changes. The tail stays between 82 mV and VDDA at every corner, rows
+`tail_low` and `tail_high` (`signoff sim signoff/suiva_sar.toml trip`).
+
+## HA did not halve the noise
+
+With the trip level fixed, HA noise was still 0.664 of LA at 29 mV common mode at tt, because the input
+pair's flicker noise (corner near 300 kHz) does not average down over the longer HA window, and HA carried only
+about 3.6 times the LA charge. Three attempts, each run with the noise deck at tt, ss_cold and ff_hot:
+
+1. A trip level that does not depend on the mode (the keepers above), with HA capacitance at four times LA:
+   0.664 at tt.
+2. A 8/0.5 um input pair (4 um2 a side, half the flicker noise) and five parts per trim unit with the mode
+   capacitor grown to match, so HA carries five times the LA capacitance: 0.565, 0.573 and 0.560.
+3. A second keeper switched in for HA, which lifts the HA trip level and so the HA charge. A 3.3 um keeper gave
+   0.525 to 0.528, but at ss_cold its HA trip of 520 mV left the input pair in triode at 1 mV common mode, and one
+   mismatch sample read 13.9 mV untrimmed (sigma 4.1 mV over 8 samples). A 5 um keeper gave 0.538, 0.530 and
+   0.537 with the latch's own noise included, and a sigma of 0.99 mV at ss_cold, but 0.561 at the ss_cold crossing
+   at 1.32 V, where the stronger LA keeper leaves the HA trip only 8% above LA's.
+4. Six parts per trim unit, with the mode capacitor grown to 4.25 um a side, so HA carries six times the LA
+   capacitance, and the 5 um HA keeper kept: 0.517, 0.532 and 0.500 at tt, ss_cold and ff_hot, and 0.545 at the
+   ss_cold crossing at 1.32 V (`signoff sim signoff/suiva_sar.toml noise`, and the same with `--corner ss_cold
+   --at vdd=1.32`). This is the design.
+
+A second tail source switched in for HA doubles the first-stage current there, which holds the HA decision at
+0.49 mV to 474 ns at ss_cold with the six-part array, its source shortened to 7 um. Without it the HA
+window at ss_cold would be about 600 ns.
+
+The noise deck now also gives the latch's own noise: a third copy holds Di at the trip level and the latch nodes
+where they leave VDDA, its noise is weighted by the time from the latch nodes leaving VDDA to the decision, and
+it is referred to the input through the first-stage gain. A first version left the latch nodes free at their
+balance point, but at ss_cold in HA its operating point settled latched, with almost no gain, and the estimate
+read 113 mV. With the nodes held, the latch adds 1 to 5% of the noise power.
+
+## Comparator over its power budget
+
+The six times heavier HA load, the 4 um2 input pair and the HA keeper and tail raise the comparator's power
+at tt to 495 nW against its own budget of 250 nW (302 nW before), and the row stays listed. The first stage
+still charges Di to the rail after each decision, which is about 70% of its energy. The HA over LA energy is
+0.32 at tt, so the project's own budget of 0.45 is now met, and the latch energy is 0.64 of the LA first stage.
+(Run: `signoff sim signoff/suiva_sar.toml energy`.)
+
+## Top-plate parasitic over one unit
+
+The 4 um2 input pair raised the comparator's input capacitance in reset from 6.0 to 11.7 fF a side (hand AC
+run at tt), so the top-plate parasitic, about 9.9 fF before, came to about 15.6 fF, more than the 14 fF unit that
+the 4.1 fF dummy and the parasitic were meant to make together. The dummy plate is removed, and the parasitic
+alone stands for the last unit. The remaining excess of about 1.6 fF is a gain error near 0.02%, or 0.1 LSB at
+full scale.
+
+## Energy bench missed the HA tail source
+
+The energy bench took the first-stage charge from the tail device's current alone, so with the HA tail source
+added it counted that current as latch energy (748 fJ in HA at tt instead of 343 fJ). It now sums both tail
+sources.
+
+## Mode-capacitor slip caught by the noise ratio
+
+With the mode capacitors' switches on the inverted mode, LA over HA energy moves from 0.32 to 0.42 at tt, still
+under the 0.6 of `energy_ratio`, because most of the HA load is the HA trim parts. HA over LA noise moves from
+0.517, 0.532 and 0.500 to 0.597, 0.624 and 0.569 at tt, ss_cold and ff_hot, so the fault now names
+`noise_mode_ratio`. The HA-switch slip still fails `energy_ratio` (LA over HA 1.50 at tt). (Hand runs of the
+energy and noise decks that signoff wrote, with the patched comparator.)
+
+## Trim step and reach budgets do not close together
+
+The trim array follows T(w) = K ln((A + W - w)/(A + w)). On the schematic the nominal trim bench fits A = 59.7
+units and K = 32.7 mV at ss_cold, and A = 57.8 units and K = 45.5 mV at ff_hot, so K grows 1.39 times between
+those corners against about 1.35 in the plan. Fifteen steps of at most 2.8 mV at ff_hot then span only 30.3 mV
+at ss_cold, even with exact words, and with quarter-unit words a table held to the step and residual budgets
+reaches only 28.1 to 28.6 mV at ss_cold. Other weights for the quarter and half bits (0.15 to 0.66 units) gave no
+better table. The table builder puts the specification's reach first and widens the step and residual budgets
+together, never past the specification's 1.5 mV residual. On the schematic the best table reached 29.67 mV at
+ss_cold with a largest step of 3.00 mV at ff_hot (`signoff sim signoff/suiva_sar.toml trim --corner
+ss_cold,ff_hot --samples 0`), and `make trim-sweep` left at most 1.32 mV at ff_hot and 0.92 mV at ss_cold over
+forced offsets from -30 to +30 mV.
+
+The table with the best reach first put zero offset halfway between codes 15 and 16, so a part with no offset
+kept 1.43 mV at ff_hot. The middle code now takes the word nearest zero offset, at a cost of 0.07 mV of reach.
+
+## Trim reach lost to the extracted Di wiring
+
+On the extracted core each Di node carries about 70 fF of wiring, against about 77 fF of LA capacitance on the
+schematic, mostly to the trim array's n-well (25 fF) and to the other Di node (13 fF). The fit on the extracted
+core gives A = 126 units at ss_cold and 122 at ff_hot, about twice the schematic's, and K ln((A + W)/A) at the
+ends of the array falls to about 23 mV at ss_cold. With the table fitted on the schematic, the reach read 19.0
+mV at ss_cold and 27.5 mV at ff_hot, and the search with 30 mV forced left 11.2 mV at ss_cold (`signoff sim` of
+the trim bench on the extracted core, no samples). The table is refitted on the extracted core, which uses the
+whole array, and the reach is listed. A trim unit of longer fingers, with fewer of them, would carry less wiring
+for the same capacitance; it is not built.
+
+## Mismatch samples over their CPU budget
+
+Measuring the mode and common-mode shifts on every sample took an ff_hot sample from about 86 s to 111 to 114 s
+(`--samples 2`). Each bracket is now 8 mV either side of what the array model expects (3.2 mV for the found
+code), a wide bracket is tried only for a key whose threshold falls outside, and the shifts are bisected to 0.25
+mV. A sample takes 82 to 89 s at ff_hot and ss_cold on the schematic.
+
+## Trim testbench traps
+
+tb_trim reported every loaded word as unknown when `$isunknown` read an array element by an indexed expression
+inside an automatic task, and a reset that started low through its declaration gave no edge, so the new tester
+register stayed unknown. Reading the element into a local variable and pulsing the reset fixed both. They were
+changed together, so which fix cured which symptom was not separated. (Run: `rtl/tb/run.py`.)
+
+## Pin bench reads the shifted word
+
+In the tester state CMP gives the offset at the shifted word, which lies between minus one step and zero
+(-1.17 mV at tt), while a conversion uses the normal word. The pin bench adds the found code's shift from the
+array model (1.27 mV at tt on the schematic) and prints the measured part as `offset_tester_mv`, so its
+`offset_after_mv` rests partly on the model.
+
+## Extracted core too slow to simulate
+
+Magic extracts every trim finger as its own device, 1,644 MOS in all against about 130 in the schematic, and the
+benches ran ten to twenty-five times slower on that netlist (the noise bench 24 minutes at tt against 1 minute).
+`layout/merge_fingers.py` writes every set of parallel fingers (same model, gate, bulk, source and drain pair,
+length and finger width) as one multi-finger device with the summed width and junctions, 119 devices, and the
+benches simulate that netlist. On the trip bench at tt the merged and the unmerged extraction agree within 0.4%
+on the trip levels, and the merged one runs in 8.8 s against 97 s.
+
+## Power bench input
+
+The power row converted +100.6 mV, although the reference charge of monotonic switching depends on the code. A
+scan over eleven inputs at tt (`make power-scan`) shows VREF power highest at mid-scale: 0.2186 uW at +0.5 mV
+against 0.1467 uW at +-899.4 mV, because the decisions then switch the two arrays in turn and each step finds
+more capacitance still on VREF. VDDA varies only between 0.295 and 0.301 uW. The bench now converts +0.5 mV.
+(Scan on the comparator of commit 3733fa4, whose power at +0.5 mV was 0.5173 uW.)
+
+## Sampling bench operating point
+
+The sampling bench's operating point converged only through ngspice's transient fallback, for the transient
+and both AC analyses. Gmin and source stepping fail even for one switch alone in hold, because the boost and
+charger nodes hold only charge, and the fallback left DH at 1.17 V and CT at 0.93 V at tt. The bench now starts
+with uic from every node at 0 V, with the supplies and inputs ramped over 50 ns, and reads the switch
+capacitance from 20 mV up and down ramps instead of AC (a single ramp read 6% high at ff_hot, because the held
+switch leaks about 2 nA at 1 V, so the bench takes the difference of the up and down currents). From a real
+power-up the first boost is 0.75 V at tt, 0.57 V at ss_cold and 0.95 V at ff_hot.
+
+## Saved vectors
+
+Every converter deck now saves only what its measures read. One DC input at tt took the same iterations, memory
+and time with and without the saves (68.0 and 65.2 s CPU), so the converter's run time is the transient itself.
+
+## Passives against transistors
+
+The kit's MIM corner is a parameter of its model library, which `--at` cannot set, and the locked corners pair
+each process with its own passive corner. `benches/crossings.toml` adds two corners (ss transistors with
+best-case passives, ff with worst-case) for `make crossings` alone, outside CI.
+
+## Layout
+
+The first drawing followed an earlier netlist, and LVS found 76 PMOS against 80 and two missing nets. The device
+table is now compared with the netlist device by device before each rebuild. The first DRC found Metal3 and
+Metal4 pads of the mode capacitors' via stacks under 0.144 um2 (M3.d, M4.d) and TopMetal1 narrower than 1.64 um
+over a half capacitor (TM1.a); stacks of more than one cut now get 0.4 um pads, and TopMetal1 covers the whole
+MIM of each piece. The first extraction put 339 fF of wiring on DP, because crossing the trim rows gave DP parts
+on both sides of the axis and every DP track ran the full width, the Di parts were spread over all trim rows,
+and the well taps' VDDA tracks ran beside Di. The Di parts now sit in two rows next to the core, the Di and HA
+node spines in reserved columns beside the axis, and only bit 8 of the Di parts is crossed; DP carries 70.7 fF.
+With the DP and DN spines at 2.8 um from the axis, LVS merged DP, DN and CLKB, because the spines ran through
+the mode capacitors' via stack pads; the spines are now at 2.1 um, and the script stops if a stack pad touches
+another net's spine. (Runs: `signoff run signoff/comparator.toml --only drc,lvs,pex`.)
