@@ -278,6 +278,23 @@ it is referred to the input through the first-stage gain. A first version left t
 balance point, but at ss_cold in HA its operating point settled latched, with almost no gain, and the estimate
 read 113 mV. With the nodes held, the latch adds 1 to 5% of the noise power.
 
+## HA over LA noise and the HA decision on the extracted core
+
+On the extracted core the ratio rose to 0.583, 0.605 and 0.557 at tt, ss_cold and ff_hot, and the HA decision
+took 680 ns at ss_cold, because each Di node carries about 70 fF of wiring that is not switched with the mode,
+and the HA nodes another 215 fF (noise deck on the merged extraction, 7 um HA tail source).
+Hand runs of the generated noise decks with the extracted netlist edited gave:
+
+| Change | Ratio, tt / ss_cold / ff_hot | HA decision at ss_cold |
+|---|---|---|
+| 4 um HA tail source instead of 7 um | 0.596 / 0.617 / 0.570 | 492 ns |
+| the same, and twice the mode capacitor | 0.589 / 0.609 / 0.563 | 517 ns |
+| 3 um HA tail source and three times the mode capacitor | 0.591 / 0.614 / 0.565 | 452 ns |
+
+More HA capacitance barely moves the ratio, because the HA estimate is held up by the input pair's flicker noise
+and by the latch, while the wiring lowers the LA noise. The 4 um HA tail source is built, so the HA decision meets
+its row, and `noise_mode_ratio` is listed. A trim array of fewer, longer fingers would carry less wiring on Di.
+
 ## Comparator over its power budget
 
 The six times heavier HA load, the 4 um2 input pair and the HA keeper and tail raise the comparator's power
@@ -294,11 +311,13 @@ the 4.1 fF dummy and the parasitic were meant to make together. The dummy plate 
 alone stands for the last unit. The remaining excess of about 1.6 fF is a gain error near 0.02%, or 0.1 LSB at
 full scale.
 
-## Energy bench missed the HA tail source
+## Energy bench split the energy through device probes
 
-The energy bench took the first-stage charge from the tail device's current alone, so with the HA tail source
-added it counted that current as latch energy (748 fJ in HA at tt instead of 343 fJ). It now sums both tail
-sources.
+The energy bench took the first-stage charge from the tail device's current, so with the HA tail source added it
+counted that current as latch energy (748 fJ in HA at tt instead of 343 fJ), until it summed both sources. On the
+extracted core the devices are renumbered and those probes do not exist, so the bench failed and voided every
+energy row. It now prints only what the supply currents give (LA and HA energy, their ratio, the comparator's
+power and the decision time), and the row on the latch's share of the energy is listed as not measured.
 
 ## Mode-capacitor slip caught by the noise ratio
 
@@ -306,7 +325,9 @@ With the mode capacitors' switches on the inverted mode, LA over HA energy moves
 under the 0.6 of `energy_ratio`, because most of the HA load is the HA trim parts. HA over LA noise moves from
 0.517, 0.532 and 0.500 to 0.597, 0.624 and 0.569 at tt, ss_cold and ff_hot, so the fault now names
 `noise_mode_ratio`. The HA-switch slip still fails `energy_ratio` (LA over HA 1.50 at tt). (Hand runs of the
-energy and noise decks that signoff wrote, with the patched comparator.)
+energy and noise decks that signoff wrote, with the patched comparator.) On the extracted core
+`noise_mode_ratio` already misses without the slip, so the slip cannot turn it from met to missed, and the fault
+is listed.
 
 ## Trim step and reach budgets do not close together
 
@@ -331,9 +352,20 @@ schematic, mostly to the trim array's n-well (25 fF) and to the other Di node (1
 core gives A = 126 units at ss_cold and 122 at ff_hot, about twice the schematic's, and K ln((A + W)/A) at the
 ends of the array falls to about 23 mV at ss_cold. With the table fitted on the schematic, the reach read 19.0
 mV at ss_cold and 27.5 mV at ff_hot, and the search with 30 mV forced left 11.2 mV at ss_cold (`signoff sim` of
-the trim bench on the extracted core, no samples). The table is refitted on the extracted core, which uses the
-whole array, and the reach is listed. A trim unit of longer fingers, with fewer of them, would carry less wiring
+the trim bench on the extracted core, no samples). The array model is refitted on the extracted core (A = 132,
+130 and 128 units, K = 35.4, 43.5 and 51.3 mV at ss_cold, tt and ff_hot). Where the budgets cannot give the
+reach, the table builder now spreads the codes over the whole array in equal steps, with code 16 on the word
+nearest zero offset: steps of 1.42 to 1.58 mV at ss_cold and 2.10 to 2.34 mV at ff_hot, and a reach of 22.5,
+28.0 and 33.3 mV at ss_cold, tt and ff_hot (nominal trim bench on the extracted core). A first spread put zero
+offset between codes 15 and 16, and the converter at tt then read -1 LSB on six of the eight inputs. A trim unit of longer fingers, with fewer of them, would carry less wiring
 for the same capacitance; it is not built.
+
+## Gain error from the extracted input wiring
+
+On the extracted core the comparator's inputs carry about 6.9 fF more wiring each, so the top-plate parasitic
+exceeds one unit by about 8.5 fF, a gain error near 0.12%. At tt the -899.4 mV input reads code 50 against 51,
+within the 1 LSB of `dc_codes_typ`, and the other seven inputs are exact (`signoff sim signoff/suiva_sar.toml
+dc_codes --corner tt`).
 
 ## Mismatch samples over their CPU budget
 
