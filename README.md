@@ -30,49 +30,59 @@ sg13g2_stdcell cells simulated as transistors.
 
 ## Results
 
-Each figure comes from the run named beside it. Figures marked schematic are from the SPICE netlists with
-junction areas and estimated wire loads. The comparator core is not drawn yet, so no figure comes from an
-extracted layout.
+Each figure comes from the run named beside it. Run CI 258b176 is `.ci/run` on a clean clone of commit 258b176
+on 2026-12-25: `signoff run signoff/suiva_sar.toml`, whose verdict was SIGNOFF OPEN with only the items of
+`signoff/pending` open, and `signoff run signoff/comparator.toml`, SIGNOFF PASS (drc with zero errors, lvs
+matched, the drawn core's decision time at every corner). It took 29.9 minutes on 8 cores. The table is copied
+from its `build/signoff/suiva_sar/spec/table.md`; Worst is the value nearest its limit, or over it, over every
+corner and mismatch sample that the row runs.
 
-Run CI 2892bfb is `.ci/run` on a clean clone of commit 2892bfb on 2026-12-25: `signoff run
-signoff/suiva_sar.toml`, whose verdict was SIGNOFF OPEN with only the items of `signoff/pending` open, in 27
-minutes on 8 cores with the unit tests beside it. The table is copied from its
-`build/signoff/suiva_sar/spec/table.md`; Worst is the value nearest its limit, or over it, over every corner
-and mismatch sample that the row runs. Rows missed and rows not measured are listed in `signoff/pending`
-with their reasons, except the stretch row `sndr_stretch`, which signoff notes but does not judge.
+The Netlist column says what was simulated. The comparator is its drawn core, extracted with capacitance and
+its fingers merged, in every bench that holds it, the converter benches included. The sampling switches, the
+arrays and the drivers are SPICE netlists with junction areas and estimated wire loads, and the stdcell buffers
+are the kit's SPICE netlists, so signoff reports those benches as "on the schematic". Rows missed or not
+measured are listed in `signoff/pending` with their reasons, except the stretch row `sndr_stretch`, which
+signoff notes but does not judge.
 
-| Row | What | Limit | Worst | Unit | Where | Status | Run |
-|---|---|---|---|---|---|---|---|
-| `dc_codes_typ` | eight DC inputs after trim, two on redundancy boundaries; whole converter as transistors | at most 1 | 0 | LSB | tt | met on the schematic | CI 2892bfb |
-| `dc_codes_corners` | eight DC inputs after trim at every corner; whole converter as transistors | at most 2 | 1 | LSB | ff_hot | met on the schematic | CI 2892bfb |
-| `power` | VDDA plus VREF power at 50 kS/s; whole converter as transistors | at most 1 | 0.5173 | uW | tt | met on the schematic | CI 2892bfb |
-| `offset_trimmed` | comparator offset after the tester's trim search; extracted layout | at most 1.5 | 4.2891 | mV | ff_hot sample 16 | missed on the schematic | CI 2892bfb |
-| `trim_reach` | untrimmed offset that the trim can cancel, either sign; extracted layout | at least 30 | 37.266 | mV | ss_cold sample 2 | met on the schematic | CI 2892bfb |
-| `noise_ha` | high-accuracy mode input-referred noise, estimated from .noise; extracted layout | at most 0.5 | 0.17882 | mV rms | ff_hot | met on the schematic | CI 2892bfb |
-| `energy_ratio` | low-accuracy over high-accuracy energy per decision; extracted layout | at most 0.6 | 0.47776 |  | tt | met on the schematic | CI 2892bfb |
-| `sndr` | SNDR near Nyquist with capacitor mismatch and the offset shift between modes; model | at least 56 | - | dB | - | not measured | CI 2892bfb |
-| `sndr_stretch` | stretch goal; model | at least 59 | - | dB | - | not measured (stretch) | CI 2892bfb |
-| `model_agrees` | model codes against transistor codes on the eight DC inputs | at most 1 | - | LSB | - | not measured | CI 2892bfb |
-| `logic_bench` | self-checking logic bench around the model, Icarus | at most 0 | 0 |  | tt | met | CI 2892bfb |
-| `logic_reset` | outputs still unknown after reset, Icarus | at most 0 | 0 |  | tt | met | CI 2892bfb |
-| `flow_violations` | routing violations after the stock OpenROAD flow | at most 0 | - |  | - | not measured | CI 2892bfb |
-| `flow_setup` | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | - | ns | - | not measured | CI 2892bfb |
-| `flow_hold` | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | - | ns | - | not measured | CI 2892bfb |
-| `flow_derate` | on-chip variation derate applied by the flow script, early and late | at least 5 | - | % | - | not measured | CI 2892bfb |
-| `sampling_ron` | on-resistance variation over 0 to 1 V; switch alone | at most 600 | 182.26 | ohm | ss_cold | met on the schematic | CI 2892bfb |
-| `sampling_droop` | differential hold droop over 18 us at +899.4 mV; switch with its arrays | at most 0.5 | 0.029023 | LSB | ff_hot | met on the schematic | CI 2892bfb |
-| `noise_la` | low-energy mode input-referred noise, estimated from .noise | at most 0.6 | 0.25417 | mV rms | ff_hot | met on the schematic | CI 2892bfb |
-| `pair_gm_id_1mv` | gm/I of the input pair at 1 mV common mode, weak inversion | at least 15 | 24.014 | 1/V | ff_hot | met on the schematic | CI 2892bfb |
-| `pair_gm_id_500mv` | gm/I of the input pair at 0.5 V common mode, weak inversion | at least 15 | 25.009 | 1/V | ff_hot | met on the schematic | CI 2892bfb |
-| `trim_step_zero` | offset step between the two codes around zero, across the array's largest carry | at least 0, at most 1.2 | 0.70312 | mV | ff_hot | met on the schematic | CI 2892bfb |
-| `trim_forced_residual` | offset left by the tester's search with +30 and -30 mV forced onto the input, worse sign | at most 1.5 | 19.094 | mV | ff_hot | missed on the schematic | CI 2892bfb |
-| `pin_offset_trimmed` | offset after the tester's search through the pins, read from CMP; whole converter in the tester state | at most 1.5 | 0.32812 | mV | tt | met on the schematic | CI 2892bfb |
-| `ha_offset_shift` | HA offset at 29 mV common mode against 1 mV, trimmed | at least -2, at most 2 | 0 | mV | tt | met on the schematic | CI 2892bfb |
-| `la_ha_offset` | LA offset minus HA offset after trim | at least -8, at most 8 | 0.046875 | mV | tt | met on the schematic | CI 2892bfb |
-| `energy_ratio_budget` | LA over HA energy per decision, the project's own budget | at most 0.45 | 0.47776 |  | tt | missed on the schematic | CI 2892bfb |
-| `latch_energy` | latch, SR latch and clock energy over the LA first-stage energy | at most 1.2 | 0.56049 |  | tt | met on the schematic | CI 2892bfb |
-| `comparator_power` | comparator power at 50 kS/s, five LA and six HA decisions | at most 250 | 302.4 | nW | tt | missed on the schematic | CI 2892bfb |
-| `decision_time` | decision at 0.49 mV and 0.5 V common mode | at most 600 | 239.91 | ns | ss_cold | met on the schematic | CI 2892bfb |
+| Row | What | Limit | Worst | Unit | Where | Status | Netlist | Run |
+|---|---|---|---|---|---|---|---|---|
+| `dc_codes_typ` | eight DC inputs after trim, two on redundancy boundaries; whole converter as transistors | at most 1 | 1 | LSB | tt | met | converter, comparator extracted | CI 258b176 |
+| `dc_codes_corners` | eight DC inputs after trim at every corner; whole converter as transistors | at most 2 | 1 | LSB | tt | met | converter, comparator extracted | CI 258b176 |
+| `power` | VDDA plus VREF power at 50 kS/s; whole converter as transistors | at most 1 | 0.93047 | uW | tt | met | converter, comparator extracted | CI 258b176 |
+| `offset_trimmed` | comparator offset after the tester's trim search; extracted layout | at most 1.5 | 1.075 | mV | ff_hot sample 19 | met | comparator extracted | CI 258b176 |
+| `trim_reach` | untrimmed offset that the trim can cancel, either sign; extracted layout | at least 30 | 22.146 | mV | ss_cold sample 5 | missed | comparator extracted | CI 258b176 |
+| `noise_ha` | high-accuracy mode input-referred noise, estimated from .noise; extracted layout | at most 0.5 | 0.090513 | mV rms | ff_hot | met | comparator extracted | CI 258b176 |
+| `energy_ratio` | low-accuracy over high-accuracy energy per decision; extracted layout | at most 0.6 | 0.40283 |  | tt | met | comparator extracted | CI 258b176 |
+| `sndr` | SNDR near Nyquist with capacitor mismatch and the offset shift between modes; model | at least 56 | - | dB | - | not measured | model | CI 258b176 |
+| `sndr_stretch` | stretch goal; model | at least 59 | - | dB | - | not measured (stretch) | model | CI 258b176 |
+| `model_agrees` | model codes against transistor codes on the eight DC inputs | at most 1 | - | LSB | - | not measured | converter, comparator extracted | CI 258b176 |
+| `logic_bench` | self-checking logic bench around the model, Icarus | at most 0 | 0 |  | tt | met | Icarus | CI 258b176 |
+| `logic_reset` | outputs still unknown after reset, Icarus | at most 0 | 0 |  | tt | met | Icarus | CI 258b176 |
+| `flow_violations` | routing violations after the stock OpenROAD flow | at most 0 | - |  | - | not measured | OpenROAD | CI 258b176 |
+| `flow_setup` | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | - | ns | - | not measured | OpenROAD | CI 258b176 |
+| `flow_hold` | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | - | ns | - | not measured | OpenROAD | CI 258b176 |
+| `flow_derate` | on-chip variation derate applied by the flow script, early and late | at least 5 | - | % | - | not measured | OpenROAD | CI 258b176 |
+| `sampling_ron` | on-resistance variation over 0 to 1 V; switch alone | at most 600 | 182.12 | ohm | ss_cold | met | schematic | CI 258b176 |
+| `sampling_droop` | differential hold droop over 18 us at +899.4 mV; switch with its arrays | at most 0.5 | 0.0045473 | LSB | ff_hot | met | schematic | CI 258b176 |
+| `noise_la` | low-energy mode input-referred noise, estimated from .noise | at most 0.6 | 0.15827 | mV rms | ff_hot | met | comparator extracted | CI 258b176 |
+| `pair_gm_id_1mv` | gm/I of the input pair at 1 mV common mode, weak inversion | at least 15 | 22.076 | 1/V | ff_hot | met | comparator extracted | CI 258b176 |
+| `pair_gm_id_500mv` | gm/I of the input pair at 0.5 V common mode, weak inversion | at least 15 | 26.312 | 1/V | ff_hot | met | comparator extracted | CI 258b176 |
+| `tail_low` | lowest first-stage tail level over an evaluation and its edges, both modes | at least -50 | 82.53 | mV | ss_cold | met | comparator extracted | CI 258b176 |
+| `tail_high` | margin of the highest first-stage tail level below VDDA, both modes | at least -50 | 25.46 | mV | tt | met | comparator extracted | CI 258b176 |
+| `stage1_gain` | first-stage gain (gm/I) x V_Di with Di at the trip level, worst of both modes and every common mode | at least 6 | 6.8754 |  | ff_hot | met | comparator extracted | CI 258b176 |
+| `noise_mode_ratio` | HA over LA noise estimate at 29 mV common mode, latch noise included | at most 0.55 | 0.61584 |  | ss_cold | missed | comparator extracted | CI 258b176 |
+| `decision_time_ha` | HA decision at 0.49 mV and 1 mV common mode | at most 600 | 496.03 | ns | ss_cold | met | comparator extracted | CI 258b176 |
+| `offset_sigma` | sigma of the untrimmed HA offset at 1 mV common mode, pin code 16 | at most 3 | 1.9863 | mV | ff_hot, sigma of 20 samples | met | comparator extracted | CI 258b176 |
+| `trim_step_max` | largest offset step between neighbouring pin codes, at both ends of the table and across the array's largest carry | at most 2.8 | 2.2973 | mV | ff_hot | met | comparator extracted | CI 258b176 |
+| `trim_forced_residual` | offset left by the tester's search with +30 and -30 mV forced onto the input, worse sign | at most 1.5 | 7.463 | mV | ss_cold | missed | comparator extracted | CI 258b176 |
+| `pin_offset_trimmed` | offset after the tester's search through the pins, read from CMP; whole converter in the tester state | at most 1.5 | 0.020026 | mV | ss_cold | met | converter, comparator extracted | CI 258b176 |
+| `ha_offset_shift` | HA offset at 29 mV common mode against 1 mV, trimmed | at least -2, at most 2 | -1.1875 | mV | ss_cold sample 9 | met | comparator extracted | CI 258b176 |
+| `la_ha_offset` | LA offset minus HA offset after trim | at least -8, at most 8 | 1.9875 | mV | ff_hot sample 9 | met | comparator extracted | CI 258b176 |
+| `energy_ratio_budget` | LA over HA energy per decision, the project's own budget | at most 0.45 | 0.40283 |  | tt | met | comparator extracted | CI 258b176 |
+| `latch_energy` | latch, SR latch and clock energy over the LA first-stage energy | at most 1.2 | - |  | - | not measured | comparator extracted | CI 258b176 |
+| `comparator_power` | comparator power at 50 kS/s, five LA and six HA decisions | at most 250 | 749.93 | nW | tt | missed | comparator extracted | CI 258b176 |
+| `decision_time` | decision at 0.49 mV and 0.5 V common mode | at most 600 | 499.25 | ns | ss_cold | met | comparator extracted | CI 258b176 |
+
 
 ## Using the macro
 

@@ -439,3 +439,20 @@ node spines in reserved columns beside the axis, and only bit 8 of the Di parts 
 With the DP and DN spines at 2.8 um from the axis, LVS merged DP, DN and CLKB, because the spines ran through
 the mode capacitors' via stack pads; the spines are now at 2.1 um, and the script stops if a stack pad touches
 another net's spine. (Runs: `signoff run signoff/comparator.toml --only drc,lvs,pex`.)
+
+## CI time with the extracted core
+
+`.ci/run` on a clean clone of commit de5004c, with an empty HOME and eight cores, took 23.5 minutes of wall time
+and 175 CPU-minutes (`time`), the unit tests beside the sign-off. The unit tests took 7.1 minutes under that
+load. The 60 trim mismatch samples on the extracted core are the largest part, and the CPU time is over the
+150 CPU-minutes aimed at. On a 2-core machine it would take about 90 minutes, inside CI's 120 minutes, but with
+little room for the model and the flow. That run failed only the faults check, because the HA-switch slip
+patched the schematic alone and no longer matched the drawn core; both circuit slips now patch the schematic
+and the layout together. The next run, on commit 258b176, ended SIGNOFF OPEN with only listed items (and
+SIGNOFF PASS on the drawn core's own configuration) in 29.9 minutes of wall time and 195.5 CPU-minutes, the unit
+tests taking 7.9 minutes beside the sign-off.
+
+The crossings (`make crossings`) were run on the schematic comparator only: HA over LA noise 0.545 at ss_cold
+and 1.32 V, the other comparator rows met there, and the sampling bench met both rows at all four crossings
+(82 and 80 ohm, 0.0001 and 0.077 LSB at the supply crossings; 186 and 45 ohm at the passive ones). They were not
+rerun on the extracted core.
