@@ -44,14 +44,14 @@ def merge(text):
         if card is None:
             others.append(line)
             continue
-        name, drain, gate, source, bulk, model, parameters = card
+        _, drain, gate, source, bulk, model, parameters = card
         fingers = int(value(parameters.get("ng", "1")))
         width = value(parameters["w"]) / fingers
         rest = tuple(sorted((key, text) for key, text in parameters.items() if key not in SUMMED + ("l",)))
         key = (model, gate, bulk, frozenset((drain, source)), round(value(parameters["l"]), 12), round(width, 12), rest)
         numbers = {field: value(parameters.get(field, "0")) for field in ("as", "ad", "ps", "pd")}
         if key not in groups:
-            groups[key] = {"name": name, "drain": drain, "source": source, "w": 0.0, "ng": 0,
+            groups[key] = {"drain": drain, "source": source, "w": 0.0, "ng": 0,
                            "as": 0.0, "ad": 0.0, "ps": 0.0, "pd": 0.0, "l": parameters["l"], "rest": rest}
             order.append(key)
         group = groups[key]
@@ -64,7 +64,7 @@ def merge(text):
         for field, number in numbers.items():
             group[field] += number
 
-    # write the merged devices where the first card stood
+    # write the merged devices at the end of the subcircuit
     cards = []
     for index, key in enumerate(order):
         model, gate, bulk = key[0], key[1], key[2]

@@ -1,0 +1,56 @@
+"""Finger merge tests"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+from merge_fingers import merge, parse_mos, value  # noqa: E402
+
+NETLIST = """* extracted
+.subckt cell A B G VDD
+X0 a g b VDD sg13_lv_pmos ad=1f pd=0.5u as=3f ps=0.7u w=0.15u l=0.5u pre_layout=0
+X1 b g a VDD sg13_lv_pmos ad=2f pd=0.6u as=4f ps=0.8u w=0.15u l=0.5u pre_layout=0
+X2 a g b VDD sg13_lv_pmos ad=1f pd=0.5u as=1f ps=0.5u w=0.15u l=0.18u pre_layout=0
+X3 a b a VDD sg13_lv_pmos ad=1f pd=0.5u as=1f ps=0.5u w=0.15u l=0.5u pre_layout=0
+C1 a b 1f
+.ends cell
+"""
+
+
+def devices(text):
+    return [card for card in map(parse_mos, text.splitlines()) if card]
+
+
+def test_parallel_fingers_merge_with_their_junctions():
+    merged, count = merge(NETLIST)
+    assert count == 3
+    first = devices(merged)[0][6]
+    assert value(first["w"]) == pytest.approx(0.3e-6)
+    assert first["ng"] == "2"
+    # the second finger is the other way round, so its source is the first one's drain
+    assert value(first["ad"]) == pytest.approx(5e-15)
+    assert value(first["as"]) == pytest.approx(5e-15)
+    assert value(first["pd"]) == pytest.approx(1.3e-6)
+    assert value(first["ps"]) == pytest.approx(1.3e-6)
+
+
+def test_other_lengths_and_connections_stay_apart():
+    merged, _ = merge(NETLIST)
+    lengths = sorted(card[6]["l"] for card in devices(merged))
+    assert lengths == ["0.18u", "0.5u", "0.5u"]
+    assert "C1 a b 1f" in merged
+    assert merged.index("XM0") < merged.index(".ends cell")
+
+
+def test_garbled_input_fails(tmp_path):
+    with pytest.raises(ValueError):
+        merge("X0 a g b VDD sg13_lv_pmos w=0.15u\n.ends\n")
+    with pytest.raises(ValueError):
+        value("1.5q")
+    missing = subprocess.run([sys.executable, str(ROOT / "layout" / "merge_fingers.py"), str(tmp_path / "none.spice"),
+                              str(tmp_path / "out.spice")], capture_output=True, text=True)
+    assert missing.returncode != 0

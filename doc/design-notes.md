@@ -445,12 +445,12 @@ another net's spine. (Runs: `signoff run signoff/comparator.toml --only drc,lvs,
 `.ci/run` on a clean clone of commit de5004c, with an empty HOME and eight cores, took 23.5 minutes of wall time
 and 175 CPU-minutes (`time`), the unit tests beside the sign-off. The unit tests took 7.1 minutes under that
 load. The 60 trim mismatch samples on the extracted core are the largest part, and the CPU time is over the
-150 CPU-minutes aimed at. On a 2-core machine it would take about 90 minutes, inside CI's 120 minutes, but with
-little room for the model and the flow. That run failed only the faults check, because the HA-switch slip
+150 CPU-minutes aimed at. That run failed only the faults check, because the HA-switch slip
 patched the schematic alone and no longer matched the drawn core; both circuit slips now patch the schematic
 and the layout together. The next run, on commit 258b176, ended SIGNOFF OPEN with only listed items (and
 SIGNOFF PASS on the drawn core's own configuration) in 29.9 minutes of wall time and 195.5 CPU-minutes, the unit
-tests taking 7.9 minutes beside the sign-off.
+tests taking 7.9 minutes beside the sign-off. On a 2-core machine that is about 100 minutes, inside CI's 120
+minutes but with little room for the model and the flow, and over the 150 CPU-minutes aimed at.
 
 The crossings (`make crossings`) were run on the schematic comparator only: HA over LA noise 0.545 at ss_cold
 and 1.32 V, the other comparator rows met there, and the sampling bench met both rows at all four crossings
