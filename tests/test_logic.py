@@ -245,10 +245,10 @@ def cosim_deck(folder, source=RTL / "sar_logic.sv", wrapper_swap=None, image=Tru
     return deck
 
 
-def run_cosim(deck):
+def run_cosim(deck, timeout=900):
     """Run the deck at the typical corner and return its figures and log."""
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
-                            env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=900)
+                            env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=timeout)
     log = result.stdout + result.stderr
     (deck.parent / "ngspice.log").write_text(log)
     figures = {}
@@ -314,6 +314,19 @@ def test_cosim_catches_ungated_clock_and_fast_mode(cosim_folder):
 
 
 def test_cosim_without_image_fails(cosim_folder):
-    # ngspice runs on with every logic output low when the image is missing
-    status, figures, log = run_cosim(cosim_deck(cosim_folder, image=False))
+    # Without the image, ngspice 45 either runs on with every logic output low, or stops
+    # at the first time point and waits for ever (1 of 4 and 1 of 8 runs here, idle, not
+    # spinning). Neither is a pass; the wait is cut at 240 s, five times a whole run.
+    try:
+        status, figures, _ = run_cosim(cosim_deck(cosim_folder, image=False), timeout=240)
+    except subprocess.TimeoutExpired:
+        return
     assert status != 0 or figures.get("failures", 0) > 10
+
+
+def test_link_cosim_without_image_fails(tmp_path, monkeypatch):
+    # The converter benches link the image through link_cosim, which stops before ngspice starts.
+    from suiva_sar import spice
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    with pytest.raises(spice.SimulationError, match="make rtl"):
+        spice.link_cosim(tmp_path / "run")

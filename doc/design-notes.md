@@ -43,6 +43,12 @@ With the Icarus image missing, ngspice ran the cosim deck to its end with exit s
 low. The cosim deck now counts departures from the expected sequence in a `failures` figure, and the
 converter benches check that every output bit sits at a rail, so a run in which the logic did not run fails.
 
+The CI run of 258b176 on a 2-core machine then stopped in the test of this case: ngspice 45 with no image
+sometimes stops at the first time point and waits for ever, idle (seen in 1 of 4 and 1 of 8 runs here,
+and in that CI run, which the 900 s limit of the test ended). The converter benches already check the
+image in `link_cosim` before ngspice starts; a test of that check was added, and the cosim test now counts
+a wait past 240 s, like a run with failures, as the run not passing.
+
 ## Stale trim include
 
 The trim table in `suiva_sar/trim.py` changed while the trim array was sized, and the committed
