@@ -50,9 +50,9 @@ build/gds/comparator.gds: layout/comparator.py
 # Magic gives every trim finger its own device, which made the benches ten to twenty times slower.
 extracted: build/extracted/comparator_merged.spice
 
-build/extracted/comparator_merged.spice: build/gds/comparator.gds layout/merge_fingers.py
+build/extracted/comparator_merged.spice: build/gds/comparator.gds layout/merge_fingers.py spice/comparator.sp
 	signoff extract signoff/comparator.toml comparator
-	$(PYTHON) layout/merge_fingers.py build/extracted/comparator.spice $@
+	$(PYTHON) layout/merge_fingers.py build/extracted/comparator.spice $@ --schematic spice/comparator.sp
 
 layout-rules: layout
 	$(KLAYOUT_PYTHON) layout/rules.py build/gds/comparator.gds

@@ -48,7 +48,9 @@ set num_threads=1
 
 * The 1 Tohm shunt on every node keeps the floating mode and trim nodes from stalling the step.
 option rshunt=1e12
-save v(clkc) v(outp) v(vdda) i(vdda) i(vddc)
+* The first stage draws all its current through the clocked tail switch XTSW; the extracted
+* core keeps the schematic's device names (layout/merge_fingers.py), so one probe serves both.
+save v(clkc) v(outp) v(vdda) i(vdda) i(vddc) @n.xdut.xtsw.nsg13_lv_pmos[ids]
 tran 1n 17.9u 0 1n
 
 * decision time at 0.25 LSB, step-1 common mode
@@ -60,17 +62,29 @@ echo "decision_ns = $&decision_ns"
 * charge per decision, three LA (4.533 us on) and three HA (12.867 us on)
 meas tran qa_la integ i(vdda) from=4.5333u to=9.5333u
 meas tran qc_la integ i(vddc) from=4.5333u to=9.5333u
+meas tran qt_la integ @n.xdut.xtsw.nsg13_lv_pmos[ids] from=4.5333u to=9.5333u
 meas tran qa_ha integ i(vdda) from=12.8667u to=17.8667u
 meas tran qc_ha integ i(vddc) from=12.8667u to=17.8667u
+meas tran qt_ha integ @n.xdut.xtsw.nsg13_lv_pmos[ids] from=12.8667u to=17.8667u
 meas tran supply find v(vdda) at=1u
 
 * energies in fJ; supply currents flow out of the + terminal, so they read negative
 let e_la = -(qa_la + qc_la) * supply / 3 * 1e15
 let e_ha = -(qa_ha + qc_ha) * supply / 3 * 1e15
+let e1_la = abs(qt_la) * supply / 3 * 1e15
+let e1_ha = abs(qt_ha) * supply / 3 * 1e15
+let el_la = e_la - e1_la
+let el_ha = e_ha - e1_ha
 let ratio = e_la / e_ha
+let latch_ratio = el_la / e1_la
 let power_nw = (5 * e_la + 6 * e_ha) * 50e3 * 1e-6
 echo "e_la_fj = $&e_la"
 echo "e_ha_fj = $&e_ha"
+echo "e_stage1_la_fj = $&e1_la"
+echo "e_stage1_ha_fj = $&e1_ha"
+echo "e_latch_fj = $&el_la"
+echo "e_latch_ha_fj = $&el_ha"
+echo "latch_over_stage1 = $&latch_ratio"
 echo "comparator_power_nw = $&power_nw"
 echo "la_over_ha = $&ratio"
 .endc

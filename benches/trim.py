@@ -41,9 +41,17 @@ RETRY_STEP = "0.7n"
 # Each cycle's state is set in the reset phase before it, this long after the previous read.
 CHANGE_AFTER_READ = 15e-9
 
+# The evaluation keeps the converter's half period, so slow decisions are read as the logic reads
+# them. The reset phase is shorter than the converter's: the inputs, driven through 1 kohm onto the
+# array capacitance (7.7 ns), settle in it over 30 time constants, and every step of the bench is
+# taken at the 2 ns limit, so the bench costs a third less than at the converter's period.
+RESET = 250e-9
+PERIOD = comparator.EVALUATE + RESET
+INPUT_R = "1k"
+
 
 def read_time(cycle):
-    return comparator.INPUT_SETTLE + cycle * comparator.PERIOD + comparator.EVALUATE - comparator.READ_BEFORE_RESET
+    return comparator.INPUT_SETTLE + cycle * PERIOD + comparator.EVALUATE - comparator.READ_BEFORE_RESET
 
 
 def held(levels):
@@ -72,7 +80,7 @@ VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}
 
 * clock through a stdcell buffer
-VCK ck 0 pulse(0 {vdd} {comparator.INPUT_SETTLE} 1n 1n {comparator.EVALUATE - 1e-9} {comparator.PERIOD})
+VCK ck 0 pulse(0 {vdd} {comparator.INPUT_SETTLE} 1n 1n {comparator.EVALUATE - 1e-9} {PERIOD})
 XBC clkc ck vddd 0 sg13g2_buf_1
 
 * mode and word through 1 kohm
@@ -81,11 +89,11 @@ VMD md 0 {held([vdd if mode == "ha" else 0.0 for mode in modes])}
 RMD md mode 1k
 {sources}
 
-* inputs through 10 kohm onto the array capacitance, settled over ten time constants in reset
+* inputs through a small resistance onto the array capacitance, settled in reset
 VIP sp 0 {held([vcm + vid / 2 for vid, vcm in zip(vids, vcms)])}
 VIN sn 0 {held([vcm - vid / 2 for vid, vcm in zip(vids, vcms)])}
-RSP sp inp 10k
-RSN sn inn 10k
+RSP sp inp {INPUT_R}
+RSN sn inn {INPUT_R}
 CAP inp 0 7.7p
 CAN inn 0 7.7p
 

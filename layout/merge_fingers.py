@@ -36,8 +36,32 @@ def parse_mos(line):
     return words[0], words[1], words[2], words[3], words[4], words[5], parameters
 
 
-def merge(text):
-    """Return the netlist with every set of parallel fingers written as one multi-finger device."""
+def connection(model, drain, gate, source, bulk, length):
+    """What identifies a device between the schematic and the extraction: nets in any case, drain and
+    source either way round."""
+    return (model, gate.lower(), bulk.lower(), frozenset((drain.lower(), source.lower())), round(length, 12))
+
+
+def schematic_names(text):
+    """Schematic device names by connection, for the connections that only one device has."""
+    names = {}
+    for line in text.splitlines():
+        card = parse_mos(line)
+        if card is None:
+            continue
+        name, drain, gate, source, bulk, model, parameters = card
+        names.setdefault(connection(model, drain, gate, source, bulk, value(parameters["l"])), []).append(name)
+    return {key: found[0] for key, found in names.items() if len(found) == 1}
+
+
+def merge(text, names=None):
+    """Return the netlist with every set of parallel fingers written as one multi-finger device.
+
+    names maps a connection to the schematic's device name; a merged device that matches one takes
+    that name, so that a bench can probe it on the schematic and the extraction alike, and the others
+    are numbered XE0, XE1 and so on.
+    """
+    names = names or {}
     groups, order, others = {}, [], []
     for line in text.splitlines():
         card = parse_mos(line)
@@ -65,12 +89,16 @@ def merge(text):
             group[field] += number
 
     # write the merged devices at the end of the subcircuit
-    cards = []
+    cards, taken = [], set()
     for index, key in enumerate(order):
         model, gate, bulk = key[0], key[1], key[2]
         group = groups[key]
-        extra = "".join(f" {name}={text}" for name, text in group["rest"])
-        cards.append(f"XM{index} {group['drain']} {gate} {group['source']} {bulk} {model} w={group['w']:.6g}"
+        name = names.get(connection(model, group["drain"], gate, group["source"], bulk, value(group["l"])))
+        if name is None or name in taken:
+            name = f"XE{index}"
+        taken.add(name)
+        extra = "".join(f" {field}={text}" for field, text in group["rest"])
+        cards.append(f"{name} {group['drain']} {gate} {group['source']} {bulk} {model} w={group['w']:.6g}"
                      f" l={group['l']} ng={group['ng']} as={group['as']:.6g} ad={group['ad']:.6g}"
                      f" ps={group['ps']:.6g} pd={group['pd']:.6g}{extra}")
     ends = next((index for index, line in enumerate(others) if line.lower().startswith(".ends")), None)
@@ -83,17 +111,22 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", type=Path, help="extracted netlist")
     parser.add_argument("output", type=Path)
+    parser.add_argument("--schematic", type=Path, help="schematic netlist whose device names the merged devices take")
     args = parser.parse_args()
-    if not args.netlist.is_file():
-        sys.exit(f"merge_fingers: {args.netlist} does not exist")
+    for path in (args.netlist, args.schematic):
+        if path is not None and not path.is_file():
+            sys.exit(f"merge_fingers: {path} does not exist")
     text = args.netlist.read_text()
     before = sum(parse_mos(line) is not None for line in text.splitlines())
     if before == 0:
         sys.exit(f"merge_fingers: {args.netlist} holds no MOS device")
-    merged, after = merge(text)
+    names = schematic_names(args.schematic.read_text()) if args.schematic else {}
+    merged, after = merge(text, names)
+    named = sum(card[0] in names.values() for card in map(parse_mos, merged.splitlines()) if card)
     args.output.parent.mkdir(parents=True, exist_ok=True)
     args.output.write_text(merged)
-    print(f"merge_fingers: {before} fingers into {after} devices, {args.output}")
+    print(f"merge_fingers: {before} fingers into {after} devices, {named} of them named as in the schematic, "
+          f"{args.output}")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,8 @@ STDCELL_SPICE = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdce
 # bench timing, s
 PERIOD = 1.0 / 600e3
 EVALUATE = PERIOD / 2
-INPUT_SETTLE = 0.5e-6
+# The OP is solved in reset at the first state, so the first evaluation needs only a short lead.
+INPUT_SETTLE = 0.2e-6
 READ_BEFORE_RESET = 5e-9
 
 # common modes of the trim search and of the first HA decision, V

@@ -43,7 +43,7 @@ def test_other_lengths_and_connections_stay_apart():
     lengths = sorted(card[6]["l"] for card in devices(merged))
     assert lengths == ["0.18u", "0.5u", "0.5u"]
     assert "C1 a b 1f" in merged
-    assert merged.index("XM0") < merged.index(".ends cell")
+    assert merged.index("XE0") < merged.index(".ends cell")
 
 
 def test_garbled_input_fails(tmp_path):
@@ -54,3 +54,24 @@ def test_garbled_input_fails(tmp_path):
     missing = subprocess.run([sys.executable, str(ROOT / "layout" / "merge_fingers.py"), str(tmp_path / "none.spice"),
                               str(tmp_path / "out.spice")], capture_output=True, text=True)
     assert missing.returncode != 0
+
+
+SCHEMATIC = """* schematic
+.subckt cell A B G VDD
+XPAIR A G B VDD sg13_lv_pmos w=0.3u l=0.5u ng=2
+XSHORT A G B VDD sg13_lv_pmos w=0.15u l=0.18u ng=1
+XCAP1 A B A VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
+XCAP2 A B A VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
+.ends cell
+"""
+
+
+def test_merged_devices_take_the_schematic_names():
+    from merge_fingers import schematic_names
+    merged, _ = merge(NETLIST, schematic_names(SCHEMATIC))
+    names = {card[0]: card for card in devices(merged)}
+    # nets match in any case and either way round
+    assert names["XPAIR"][6]["ng"] == "2"
+    assert value(names["XSHORT"][6]["l"]) == pytest.approx(0.18e-6)
+    # two schematic devices share that connection, so the merged one keeps a number
+    assert [name for name in names if name.startswith("XE")] == ["XE2"]

@@ -325,6 +325,13 @@ extracted core the devices are renumbered and those probes do not exist, so the 
 energy row. It now prints only what the supply currents give (LA and HA energy, their ratio, the comparator's
 power and the decision time), and the row on the latch's share of the energy is listed as not measured.
 
+The finger merge now names each merged device after the schematic device with the same model, gate, bulk,
+drain and source nets and length (118 of 119; the one left is the input pair's dummies, which the schematic does
+not hold). The energy bench probes the clocked tail switch XTSW, which carries the current of both tail sources,
+on the schematic and the extraction alike: on the extracted core at tt the first stage takes 382 fJ in LA and
+1311 fJ in HA, and the latch, SR latch and clock 372 fJ, so `latch_energy` reads 0.98 against 1.2 (`signoff sim
+signoff/suiva_sar.toml energy --corner tt`).
+
 ## Mode-capacitor slip caught by the noise ratio
 
 With the mode capacitors' switches on the inverted mode, LA over HA energy moves from 0.32 to 0.42 at tt, still
