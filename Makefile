@@ -79,18 +79,23 @@ signoff: rtl layout extracted
 	signoff run signoff/comparator.toml
 
 # block benches at the crossings of the specification's ranges
+# Every run goes on after a missed row, so that all are recorded; the target fails if any run did.
+CROSSING_RUNS := sampling:ss_cold:1.32 sampling:ff_hot:1.08 noise:ss_cold:1.32 noise:ff_hot:1.08 \
+	energy:ss_cold:1.32 energy:ff_hot:1.08 trip:ss_cold:1.32 trip:ff_hot:1.08
+
 crossings: rtl extracted
-	signoff sim $(CONFIG) sampling --corner ss_cold --at vdd=1.32 --out build/crossings/sampling_ss_cold_1v32
-	signoff sim $(CONFIG) sampling --corner ff_hot --at vdd=1.08 --out build/crossings/sampling_ff_hot_1v08
-	signoff sim $(CONFIG) noise --corner ss_cold --at vdd=1.32 --out build/crossings/noise_ss_cold_1v32
-	signoff sim $(CONFIG) noise --corner ff_hot --at vdd=1.08 --out build/crossings/noise_ff_hot_1v08
-	signoff sim $(CONFIG) energy --corner ss_cold --at vdd=1.32 --out build/crossings/energy_ss_cold_1v32
-	signoff sim $(CONFIG) energy --corner ff_hot --at vdd=1.08 --out build/crossings/energy_ff_hot_1v08
-	signoff sim $(CONFIG) trip --corner ss_cold --at vdd=1.32 --out build/crossings/trip_ss_cold_1v32
-	signoff sim $(CONFIG) trip --corner ff_hot --at vdd=1.08 --out build/crossings/trip_ff_hot_1v08
-	signoff sim $(CROSSINGS) sampling --corner ss_cold_mim_bcs,ff_hot_mim_wcs --out build/crossings/sampling_mim
-	signoff sim $(CROSSINGS) noise --corner ss_cold_mim_bcs,ff_hot_mim_wcs --out build/crossings/noise_mim
-	signoff sim $(CROSSINGS) energy --corner ss_cold_mim_bcs,ff_hot_mim_wcs --out build/crossings/energy_mim
+	@status=0; \
+	for run in $(CROSSING_RUNS); do \
+		set -- $$(echo $$run | tr : ' '); \
+		echo "signoff sim $(CONFIG) $$1 --corner $$2 --at vdd=$$3"; \
+		signoff sim $(CONFIG) $$1 --corner $$2 --at vdd=$$3 --out build/crossings/$$1_$$2_$$3 || status=1; \
+	done; \
+	for bench in sampling noise energy; do \
+		echo "signoff sim $(CROSSINGS) $$bench --corner ss_cold_mim_bcs,ff_hot_mim_wcs"; \
+		signoff sim $(CROSSINGS) $$bench --corner ss_cold_mim_bcs,ff_hot_mim_wcs --out build/crossings/$${bench}_mim \
+			|| status=1; \
+	done; \
+	exit $$status
 
 # power over the input range at tt, outside CI
 power-scan: rtl extracted

@@ -143,8 +143,8 @@ calculation.
      - A trip level set by the keepers, a 5 um keeper added in HA, a 4 um2 input pair against flicker noise, and
        six times the LA capacitance in HA (five HA parts per trim unit and a larger mode capacitor).
      - ``noise`` bench, row ``noise_mode_ratio`` (HA over LA at 29 mV common mode, at most 0.55, every
-       corner), with the latch's own noise in the estimate. The mode-capacitor slip is the planted fault of this
-       row.
+       corner), with the latch's own noise in the estimate. The mode-capacitor slip moves this row, but on the
+       extracted core the row already misses, so the slip's planted fault is caught by ``energy_ratio_budget``.
    * - DR-15
      - Four times the LA charge and a higher trip could leave the HA decision unfinished within the 833 ns for
        which CLK is low at ss_cold.

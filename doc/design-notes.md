@@ -332,15 +332,18 @@ on the schematic and the extraction alike: on the extracted core at tt the first
 1311 fJ in HA, and the latch, SR latch and clock 372 fJ, so `latch_energy` reads 0.98 against 1.2 (`signoff sim
 signoff/suiva_sar.toml energy --corner tt`).
 
-## Mode-capacitor slip caught by the noise ratio
+## Mode-capacitor slip caught by the energy budget
 
 With the mode capacitors' switches on the inverted mode, LA over HA energy moves from 0.32 to 0.42 at tt, still
 under the 0.6 of `energy_ratio`, because most of the HA load is the HA trim parts. HA over LA noise moves from
 0.517, 0.532 and 0.500 to 0.597, 0.624 and 0.569 at tt, ss_cold and ff_hot, so the fault now names
 `noise_mode_ratio`. The HA-switch slip still fails `energy_ratio` (LA over HA 1.50 at tt). (Hand runs of the
 energy and noise decks that signoff wrote, with the patched comparator.) On the extracted core
-`noise_mode_ratio` already misses without the slip, so the slip cannot turn it from met to missed, and the fault
-is listed.
+`noise_mode_ratio` already misses without the slip, so the slip cannot turn it from met to missed. There the
+slip moves LA over HA energy from 0.403 to 0.458 at tt, past the project's 0.45 budget (`signoff sim` of the
+energy bench on a patched copy after `make extracted`), so the fault now names `energy_ratio_budget`. The margin
+is small: the slip moves about 27 fF of mode capacitance on each Di node (18 um2 of MIM), against an HA load
+of which most is the HA trim parts.
 
 ## Trim step and reach budgets do not close together
 
@@ -465,7 +468,17 @@ SIGNOFF PASS on the drawn core's own configuration) in 29.9 minutes of wall time
 tests taking 7.9 minutes beside the sign-off. On a 2-core machine that is about 100 minutes, inside CI's 120
 minutes but with little room for the model and the flow, and over the 150 CPU-minutes aimed at.
 
-The crossings (`make crossings`) were run on the schematic comparator only: HA over LA noise 0.545 at ss_cold
+The crossings (`make crossings`) were first run on the schematic comparator: HA over LA noise 0.545 at ss_cold
 and 1.32 V, the other comparator rows met there, and the sampling bench met both rows at all four crossings
-(82 and 80 ohm, 0.0001 and 0.077 LSB at the supply crossings; 186 and 45 ohm at the passive ones). They were not
-rerun on the extracted core.
+(82 and 80 ohm, 0.0001 and 0.077 LSB at the supply crossings; 186 and 45 ohm at the passive ones). On the
+extracted core (`make crossings`, 6.8 minutes, every run kept going after a missed row):
+
+| Crossing | Missed rows, with their figures | Met |
+|---|---|---|
+| ss_cold at 1.32 V | noise_mode_ratio 0.635; comparator_power 866 nW | sampling (82 ohm, 0.0002 LSB), noise, stage1_gain 8.33, decision_time_ha 305 ns, energy_ratio 0.402, latch_energy 0.88, tail_low 117 mV, tail_high 11 mV |
+| ff_hot at 1.08 V | noise_mode_ratio 0.552; latch_energy 1.47; comparator_power 703 nW | sampling (80 ohm, 0.061 LSB), stage1_gain 7.00, energy_ratio 0.439, tail_low 138 mV, tail_high 75 mV |
+| ss_cold, MIM bcs, 1.08 V | noise_mode_ratio 0.617; comparator_power 514 nW | sampling 186 ohm, decision_time_ha 491 ns, energy_ratio 0.405, latch_energy 0.91 |
+| ff_hot, MIM wcs, 1.32 V | noise_mode_ratio 0.567; energy_ratio_budget 0.453; latch_energy 1.58; comparator_power 1178 nW | sampling 45 ohm and 0.013 LSB, stage1_gain 6.88 |
+
+The energy rows hold at tt only and the noise ratio already misses at the nominal corners. The latch share grows
+at ff and 70 C; which currents make it grow was not run down.
