@@ -43,9 +43,11 @@ CHANGE_AFTER_READ = 15e-9
 
 # The evaluation keeps the converter's half period, so slow decisions are read as the logic reads
 # them. The reset phase is shorter than the converter's: the inputs, driven through 1 kohm onto the
-# array capacitance (7.7 ns), settle in it over 30 time constants, and every step of the bench is
-# taken at the 2 ns limit, so the bench costs a third less than at the converter's period.
-RESET = 250e-9
+# array capacitance (7.7 ns), settle in it over 19 time constants. Nearly every step is taken at the
+# 2 ns limit, so the shorter period saves steps in proportion. Against the converter's period, each
+# offset at tt, ss_cold and ff_hot (nominal, and three samples at the last two) moved by at most one
+# or two steps of its own bisection (0.05, 0.25 or 0.5 mV).
+RESET = 150e-9
 PERIOD = comparator.EVALUATE + RESET
 INPUT_R = "1k"
 

@@ -468,6 +468,16 @@ SIGNOFF PASS on the drawn core's own configuration) in 29.9 minutes of wall time
 tests taking 7.9 minutes beside the sign-off. On a 2-core machine that is about 100 minutes, inside CI's 120
 minutes but with little room for the model and the flow, and over the 150 CPU-minutes aimed at.
 
+Nearly every step of the trim bench is taken at its 2 ns limit, so its cost follows the simulated time. Its
+reset phase, which only has to let the inputs and the comparator settle, was the converter's 833 ns; the
+inputs are now driven through 1 kohm instead of 10 kohm (7.7 ns onto the array capacitance), the reset phase
+is 150 ns, and the first evaluation starts at 200 ns instead of 500 ns, while the evaluation keeps the
+converter's 833 ns. Every offset at tt, ss_cold and ff_hot (nominal, and three samples at each) stayed within
+one or two steps of its bisection (`signoff sim signoff/suiva_sar.toml trim --samples 3`, against the CI run of
+258b176 and a run at a 250 ns reset). A trim sample at ss_cold took 72 s instead of 105 s. `.ci/run` on a clean
+clone of f723c3f, with a 250 ns reset, took 23.0 minutes of wall time and 155.4 CPU-minutes, the unit tests
+6.7 minutes beside the sign-off; the 150 ns reset took another 8% off the trim bench at ss_cold.
+
 The crossings (`make crossings`) were first run on the schematic comparator: HA over LA noise 0.545 at ss_cold
 and 1.32 V, the other comparator rows met there, and the sampling bench met both rows at all four crossings
 (82 and 80 ohm, 0.0001 and 0.077 LSB at the supply crossings; 186 and 45 ohm at the passive ones). On the
