@@ -34,9 +34,14 @@ def bisect_offsets(decide_many, brackets, resolution, wide=None):
 
     brackets maps a key to (low, high) input voltages with the threshold -Vos between them, and
     resolution is one width in volts or a width for each key. A key whose threshold lies outside its
-    bracket is checked once more in its bracket of wide, where wide has one.
+    bracket is bisected once more in its bracket of wide, where wide has one.
     decide_many takes a list of (key, vid) and returns {(key, vid): bit}; every call evaluates
     one input per unfinished key, so all keys share one simulator run per step.
+
+    The ends of a bracket are not decided first: a bisection ends between two decided inputs, one
+    of 0 and one of 1, except where its last interval still touches an end of the bracket. Only
+    those ends are decided afterwards, and one that does not give the expected bit means that the
+    threshold lies outside the bracket.
     """
     if not isinstance(resolution, dict):
         resolution = dict.fromkeys(brackets, resolution)
@@ -47,31 +52,37 @@ def bisect_offsets(decide_many, brackets, resolution, wide=None):
     if any(low >= high for low, high in list(bounds.values()) + list(wide.values())):
         raise ValueError(f"each bracket needs low < high: {brackets} {wide}")
 
-    # check each bracket holds the threshold, then the wide bracket of those that do not
-    checking = list(bounds)
-    while checking:
-        points = [(key, vid) for key in checking for vid in bounds[key]]
-        bits = decide_many(points)
-        missed = [key for key in checking if bits[(key, bounds[key][0])] != 0 or bits[(key, bounds[key][1])] != 1]
-        for key in missed:
-            low, high = bounds[key]
-            if key not in wide or wide[key] == bounds[key]:
-                raise OutsideBracket(f"{key}: threshold outside {low * 1e3:.3f} to {high * 1e3:.3f} mV")
-            print(f"{key}: threshold outside {low * 1e3:.3f} to {high * 1e3:.3f} mV, checking the wide bracket",
-                  flush=True)
-            bounds[key] = wide[key]
-        checking = missed
+    # which end of each interval has been decided, 0 at its low end and 1 at its high end
+    decided = {key: [False, False] for key in bounds}
+    keys = list(bounds)
+    while keys:
+        # halve every open interval per run
+        while True:
+            open_keys = [key for key in keys if bounds[key][1] - bounds[key][0] > resolution[key]]
+            if not open_keys:
+                break
+            points = [(key, sum(bounds[key]) / 2) for key in open_keys]
+            bits = decide_many(points)
+            for key, middle in points:
+                low, high = bounds[key]
+                if bits[(key, middle)]:
+                    bounds[key], decided[key][1] = (low, middle), True
+                else:
+                    bounds[key], decided[key][0] = (middle, high), True
 
-    # halve every open bracket per run
-    while True:
-        open_keys = [key for key, (low, high) in bounds.items() if high - low > resolution[key]]
-        if not open_keys:
-            break
-        points = [(key, sum(bounds[key]) / 2) for key in open_keys]
-        bits = decide_many(points)
-        for key, middle in points:
-            low, high = bounds[key]
-            bounds[key] = (low, middle) if bits[(key, middle)] else (middle, high)
+        # decide the ends that the bisection did not reach
+        points = [(key, bounds[key][end]) for key in keys for end in (0, 1) if not decided[key][end]]
+        bits = decide_many(points) if points else {}
+        missed = sorted({key for key, vid in points if bits[(key, vid)] != (vid == bounds[key][1])})
+        for key in missed:
+            low, high = brackets[key]
+            if key not in wide or wide[key] == (float(low), float(high)):
+                raise OutsideBracket(f"{key}: threshold outside {low * 1e3:.3f} to {high * 1e3:.3f} mV")
+            print(f"{key}: threshold outside {low * 1e3:.3f} to {high * 1e3:.3f} mV, bisecting the wide bracket",
+                  flush=True)
+            bounds[key], decided[key] = wide[key], [False, False]
+            brackets = {**brackets, key: wide[key]}
+        keys = missed
     return {key: -(low + high) / 2 for key, (low, high) in bounds.items()}
 
 

@@ -53,7 +53,8 @@ def test_bisection_finds_known_offsets_with_sign():
     found = comparator.bisect_offsets(synthetic(offsets, calls), {key: (-0.05, 0.05) for key in offsets}, 0.01e-3)
     for key, volts in offsets.items():
         assert found[key] == pytest.approx(volts, abs=0.01e-3)
-    assert calls[0] == 6 and all(count == 3 for count in calls[1:])
+    # 14 halvings of 100 mV down to 0.01 mV, each ending between two decided inputs, so no end is decided
+    assert calls == [3] * 14
 
 
 def test_bisection_takes_a_resolution_per_key():
@@ -75,11 +76,23 @@ def test_bisection_takes_the_wide_bracket_only_where_needed():
                                       wide={key: (-0.05, 0.05) for key in offsets})
     for key, volts in offsets.items():
         assert found[key] == pytest.approx(volts, abs=0.01e-3)
-    assert calls[:2] == [4, 2]
+    # 10 halvings of 10 mV, the far key's high end decided after them, then 14 halvings of its wide bracket
+    assert calls == [2] * 10 + [1] + [1] * 14
     with pytest.raises(comparator.OutsideBracket):
         comparator.bisect_offsets(synthetic({"far": 60e-3}), {"far": (-0.005, 0.005)}, 1e-5, wide={"far": (-0.05, 0.05)})
     with pytest.raises(comparator.OutsideBracket):
         comparator.bisect_offsets(synthetic({"far": 20e-3}), {"far": (-0.005, 0.005)}, 1e-5)
+
+
+def test_bisection_decides_an_end_it_did_not_reach():
+    # a threshold in the last interval at an end of the bracket: that end is decided once more
+    calls = []
+    found = comparator.bisect_offsets(synthetic({"edge": -9.995e-3}, calls), {"edge": (-0.01, 0.01)}, 0.01e-3)
+    assert found["edge"] == pytest.approx(-9.995e-3, abs=0.01e-3)
+    assert calls == [1] * 11 + [1]
+    calls = []
+    comparator.bisect_offsets(synthetic({"inside": 3e-3}, calls), {"inside": (-0.01, 0.01)}, 0.01e-3)
+    assert calls == [1] * 11
 
 
 def test_bisection_fails_outside_bracket():

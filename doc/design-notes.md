@@ -476,7 +476,16 @@ converter's 833 ns. Every offset at tt, ss_cold and ff_hot (nominal, and three s
 one or two steps of its bisection (`signoff sim signoff/suiva_sar.toml trim --samples 3`, against the CI run of
 258b176 and a run at a 250 ns reset). A trim sample at ss_cold took 72 s instead of 105 s. `.ci/run` on a clean
 clone of f723c3f, with a 250 ns reset, took 23.0 minutes of wall time and 155.4 CPU-minutes, the unit tests
-6.7 minutes beside the sign-off; the 150 ns reset took another 8% off the trim bench at ss_cold.
+6.7 minutes beside the sign-off; the 150 ns reset took another 8% off the trim bench at ss_cold. The clean
+clone of 44e6786 (150 ns) took 22.8 minutes and 154.4 CPU-minutes.
+
+The bisection of the offsets decided both ends of every bracket before it halved them, two evaluations a key,
+which was a sixth of the evaluations of a trim sample. A bisection whose last interval lies between two inputs
+that it decided has already shown that the threshold lies inside the bracket, so only the ends that its last
+interval still touches are now decided, after the halving; a wrong bit there sends the key to its wide bracket
+as before. The trim bench gave the same offsets, one ngspice run fewer and 15% less CPU time at tt (nominal and
+three samples), the same offsets at ss_cold, and the pin bench the same offset at tt with one converter run
+fewer.
 
 The crossings (`make crossings`) were first run on the schematic comparator: HA over LA noise 0.545 at ss_cold
 and 1.32 V, the other comparator rows met there, and the sampling bench met both rows at all four crossings
