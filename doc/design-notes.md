@@ -486,6 +486,9 @@ interval still touches are now decided, after the halving; a wrong bit there sen
 as before. The trim bench gave the same offsets, one ngspice run fewer and 15% less CPU time at tt (nominal and
 three samples), the same offsets at ss_cold, and the pin bench the same offset at tt with one converter run
 fewer.
+`.ci/run` on a clean clone of 3987c93, with an empty HOME and eight cores, ended SIGNOFF OPEN with only listed
+items and SIGNOFF PASS on the drawn core's configuration, in 21.0 minutes of wall time and 143.4 CPU-minutes
+(`time`), the unit tests taking 9.2 minutes beside the sign-off. On a 2-core machine that is about 72 minutes.
 
 The crossings (`make crossings`) were first run on the schematic comparator: HA over LA noise 0.545 at ss_cold
 and 1.32 V, the other comparator rows met there, and the sampling bench met both rows at all four crossings
