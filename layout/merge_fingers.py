@@ -72,16 +72,17 @@ def merge(text, names=None):
         fingers = int(value(parameters.get("ng", "1")))
         width = value(parameters["w"]) / fingers
         rest = tuple(sorted((key, text) for key, text in parameters.items() if key not in SUMMED + ("l",)))
-        key = (model, gate, bulk, frozenset((drain, source)), round(value(parameters["l"]), 12), round(width, 12), rest)
+        key = (connection(model, drain, gate, source, bulk, value(parameters["l"])), round(width, 12), rest)
         numbers = {field: value(parameters.get(field, "0")) for field in ("as", "ad", "ps", "pd")}
         if key not in groups:
-            groups[key] = {"drain": drain, "source": source, "w": 0.0, "ng": 0,
-                           "as": 0.0, "ad": 0.0, "ps": 0.0, "pd": 0.0, "l": parameters["l"], "rest": rest}
+            groups[key] = {"drain": drain, "gate": gate, "source": source, "bulk": bulk, "model": model,
+                           "w": 0.0, "ng": 0, "as": 0.0, "ad": 0.0, "ps": 0.0, "pd": 0.0, "l": parameters["l"],
+                           "rest": rest}
             order.append(key)
         group = groups[key]
 
         # keep the first finger's orientation; a finger the other way round swaps its junctions
-        if drain != group["drain"] and drain != source:
+        if drain.lower() != group["drain"].lower() and drain.lower() != source.lower():
             numbers = {"as": numbers["ad"], "ad": numbers["as"], "ps": numbers["pd"], "pd": numbers["ps"]}
         group["w"] += value(parameters["w"])
         group["ng"] += fingers
@@ -91,15 +92,14 @@ def merge(text, names=None):
     # write the merged devices at the end of the subcircuit
     cards, taken = [], set()
     for index, key in enumerate(order):
-        model, gate, bulk = key[0], key[1], key[2]
         group = groups[key]
-        name = names.get(connection(model, group["drain"], gate, group["source"], bulk, value(group["l"])))
+        name = names.get(key[0])
         if name is None or name in taken:
             name = f"XE{index}"
         taken.add(name)
         extra = "".join(f" {field}={text}" for field, text in group["rest"])
-        cards.append(f"{name} {group['drain']} {gate} {group['source']} {bulk} {model} w={group['w']:.6g}"
-                     f" l={group['l']} ng={group['ng']} as={group['as']:.6g} ad={group['ad']:.6g}"
+        cards.append(f"{name} {group['drain']} {group['gate']} {group['source']} {group['bulk']} {group['model']}"
+                     f" w={group['w']:.6g} l={group['l']} ng={group['ng']} as={group['as']:.6g} ad={group['ad']:.6g}"
                      f" ps={group['ps']:.6g} pd={group['pd']:.6g}{extra}")
     ends = next((index for index, line in enumerate(others) if line.lower().startswith(".ends")), None)
     if ends is None:

@@ -52,7 +52,8 @@ def bisect_offsets(decide_many, brackets, resolution, wide=None):
     if any(low >= high for low, high in list(bounds.values()) + list(wide.values())):
         raise ValueError(f"each bracket needs low < high: {brackets} {wide}")
 
-    # which end of each interval has been decided, 0 at its low end and 1 at its high end
+    # the bracket each key is bisected in, and which end of its interval has been decided
+    tried = dict(bounds)
     decided = {key: [False, False] for key in bounds}
     keys = list(bounds)
     while keys:
@@ -75,13 +76,13 @@ def bisect_offsets(decide_many, brackets, resolution, wide=None):
         bits = decide_many(points) if points else {}
         missed = sorted({key for key, vid in points if bits[(key, vid)] != (vid == bounds[key][1])})
         for key in missed:
-            low, high = brackets[key]
-            if key not in wide or wide[key] == (float(low), float(high)):
+            low, high = tried[key]
+            if wide.get(key, tried[key]) == tried[key]:
                 raise OutsideBracket(f"{key}: threshold outside {low * 1e3:.3f} to {high * 1e3:.3f} mV")
             print(f"{key}: threshold outside {low * 1e3:.3f} to {high * 1e3:.3f} mV, bisecting the wide bracket",
                   flush=True)
-            bounds[key], decided[key] = wide[key], [False, False]
-            brackets = {**brackets, key: wide[key]}
+            tried[key] = bounds[key] = wide[key]
+            decided[key] = [False, False]
         keys = missed
     return {key: -(low + high) / 2 for key, (low, high) in bounds.items()}
 
