@@ -7,7 +7,8 @@ CONFIG := signoff/suiva_sar.toml
 CROSSINGS := benches/crossings.toml
 CORNER ?= tt
 
-.PHONY: all rtl logic-tb cdac trim-table convert test check signoff crossings power-scan clean layout layout-rules layout-png extracted
+.PHONY: all rtl logic-tb cdac trim-table convert test check signoff crossings power-scan drift flow linearity \
+	mismatch-plot clean layout layout-rules layout-png extracted
 
 all: rtl
 
@@ -16,7 +17,10 @@ rtl: build/rtl/sar_logic.vvp
 
 build/rtl/sar_logic.vvp: rtl/sar_logic.sv rtl/trim_table.svh
 	mkdir -p build/rtl
-	iverilog -g2012 -I rtl -o $@ rtl/sar_logic.sv
+	@# Icarus ignores the timing of the kit's cell models but reports each edge-sensitive ifnone path in them
+	iverilog -g2012 -I rtl -o $@ -l $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
+	  rtl/sar_logic.sv 2> build/rtl/iverilog.log; status=$$?; \
+	  grep -v "sorry: ifnone with an edge-sensitive path" build/rtl/iverilog.log >&2; exit $$status
 
 # trim decode table, from the Python table
 rtl/trim_table.svh: suiva_sar/trim.py tools/gen_trim_table.py
@@ -25,6 +29,10 @@ rtl/trim_table.svh: suiva_sar/trim.py tools/gen_trim_table.py
 # Icarus testbenches of the logic
 logic-tb:
 	$(PYTHON) rtl/tb/run.py --workdir build/rtl/tb
+
+# logic through the stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 # generated netlists and tables
 cdac:
@@ -101,6 +109,21 @@ crossings: rtl extracted
 power-scan: rtl extracted
 	signoff sim $(CONFIG) power --corner tt -j 2 --out build/power-scan \
 	  --at vid=-0.8994,-0.675,-0.4502,-0.251,-0.1006,0.0005,0.1006,0.251,0.4502,0.675,0.8994
+
+# model linearity and spectrum at every corner, and their plots, outside CI
+linearity: rtl extracted
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/linearity/runs
+	$(PYTHON) tools/datasheet.py linearity build/linearity/runs
+	$(PYTHON) tools/datasheet.py plots
+
+# comparator offset and noise over mismatch, from a sign-off run folder
+SHEET_RUNS ?= build/signoff/suiva_sar
+mismatch-plot:
+	$(PYTHON) tools/datasheet.py mismatch $(SHEET_RUNS)
+
+# trimmed offset at 0 C and 70 C with each sample's code found at 27 C, tt, outside CI
+drift: rtl extracted
+	$(PYTHON) tools/drift.py --samples 20 -j 4 --out build/drift
 
 clean:
 	rm -rf build

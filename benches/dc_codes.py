@@ -9,12 +9,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from suiva_sar import spice  # noqa: E402
-from suiva_sar.trim import search_trim  # noqa: E402
+from suiva_sar import model, spice  # noqa: E402
 from suiva_sar.weights import ideal_code  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from trim import VOTES, Bench  # noqa: E402
+from model import characterise, print_parameters  # noqa: E402
 
 ROOT = spice.ROOT
 CASES = ROOT / "tests" / "cases" / "dc_inputs.csv"
@@ -100,9 +99,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     inputs = read_inputs()
 
-    # search the trim code on the comparator alone, as the tester does
-    trim_bench = Bench()
-    trim_code = search_trim(trim_bench.votes, votes=VOTES)
+    # search the trim code on the comparator alone, as the tester does, and take the model's parameters
+    parameters, trim_code, _ = characterise(header, netlist, folder, vdd, int(os.environ.get("SIGNOFF_SEED") or 0))
     print(f"trim search at {os.environ.get('SIGNOFF_CORNER', '?')}: code {trim_code}", flush=True)
 
     # convert the eight inputs
@@ -111,21 +109,28 @@ def main():
                 for index, (vid, _) in enumerate(inputs)]
         codes = [job.result() for job in jobs]
 
-    # report each input and the worst error
-    print(f"{'input mV':>10} {'ideal':>6} {'code':>6} {'error':>6}")
+    # convert them on the model with this corner's parameters
+    workdir = folder / "model"
+    model_codes = model.convert_dc(model.compile_model(workdir), parameters, [vid for vid, _ in inputs],
+                                   workdir=workdir)
+    print_parameters(parameters, workdir / "model.params")
+
+    # report each input and the worst errors
+    print(f"{'input mV':>10} {'ideal':>6} {'code':>6} {'error':>6} {'model':>6}")
     errors = []
-    for (vid, expected), code in zip(inputs, codes):
+    for (vid, expected), code, modelled in zip(inputs, codes, model_codes):
         errors.append(code - expected)
-        print(f"{vid * 1e3:10.1f} {expected:6d} {code:6d} {code - expected:+6d}")
+        print(f"{vid * 1e3:10.1f} {expected:6d} {code:6d} {code - expected:+6d} {modelled:6d}")
     for index, (code, error) in enumerate(zip(codes, errors)):
         print(f"code_{index} = {code}")
         print(f"error_{index}_lsb = {error}")
     print(f"trim_code = {trim_code}")
     print(f"max_error_lsb = {max(abs(error) for error in errors)}")
+    print(f"model_error_lsb = {max(abs(code - modelled) for code, modelled in zip(codes, model_codes))}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except spice.SimulationError as error:
+    except (spice.SimulationError, model.ModelError) as error:
         sys.exit(f"simulation failed: {error}")

@@ -28,14 +28,13 @@ FIT_CODES = (8, 24)
 SWEEP = tuple(step * 5e-3 for step in range(-6, 7))
 
 TIMESTEP = "2n"
-# A 5 ns step limit let gear damp the latch regeneration, so a 1 mV decision could hang midway;
-# at 2 ns every offset of the nominal trim bench at ff_hot matched the 1 ns run within 0.05 mV.
+# Step limits, each tried when the one before fails. Gear at 5 ns can damp the latch regeneration,
+# so a 1 mV decision may hang midway; such a run is taken again at 2 ns, where every offset of the
+# nominal trim bench at ff_hot matched the 1 ns run within 0.05 mV. At 5 ns the trim bench gave
+# exactly the figures of the 2 ns bench on two samples at ff_hot and two at ss_cold. Gear still
+# stops now and then with a timestep too small near a decision; a rerun at 0.7 ns has always passed.
 # The 1 Tohm shunt on every node keeps the floating mode and trim nodes from stalling the step.
-MAX_STEP = "2n"
-
-# Gear still stops now and then with a timestep too small near a decision; one rerun at a
-# shorter step limit has always passed.
-RETRY_STEP = "0.7n"
+STEPS = ("5n", "2n", "0.7n")
 
 
 # Each cycle's state is set in the reset phase before it, this long after the previous read.
@@ -107,32 +106,37 @@ XLOAD load outp vddd 0 sg13g2_inv_1
 class Bench:
     """ngspice runs of one mismatch sample at one corner."""
 
-    def __init__(self):
+    def __init__(self, steps=STEPS):
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.steps = steps
         self.runs = 0
 
     def decisions(self, cycles):
-        """Raw decisions of consecutive evaluations, one transient for all of cycles."""
+        """Raw decisions of consecutive evaluations, one transient for all of cycles.
+
+        A run that gear cannot continue, or that leaves an output undecided, is rerun at the next
+        step limit of self.steps.
+        """
         self.runs += 1
         circuit = bench_circuit(self.header, self.netlist, self.vdd, cycles)
         names = [f"cycle{cycle}" for cycle in range(len(cycles))]
         measures = "\n".join(f"meas tran {name} find v(outp) at={read_time(cycle):.9g}"
                              for cycle, name in enumerate(names))
-        for attempt, step in enumerate((MAX_STEP, RETRY_STEP)):
+        for attempt, step in enumerate(self.steps):
             deck = (f"{circuit}\n.control\nset num_threads=1\noption rshunt=1e12\nsave v(outp)\n"
                     f"tran {TIMESTEP} {read_time(len(cycles) - 1) + 20e-9:.9g} 0 {step}\n{measures}\n.endc\n.end\n")
             try:
-                log = spice.run_log(deck, self.folder, f"trim{self.runs:02d}" + "_retry" * attempt)
-                break
-            except spice.TimestepTooSmall:
-                if attempt:
+                log = spice.run_log(deck, self.folder, f"trim{self.runs:02d}" + f"_retry{attempt}" * bool(attempt))
+                figures = spice.parse_figures(log, names)
+                return [comparator.decision_bit(figures[name], self.vdd) for name in names]
+            except (spice.TimestepTooSmall, comparator.Undecided) as error:
+                if attempt == len(self.steps) - 1:
                     raise
-                print(f"ngspice run {self.runs}: timestep too small, rerun at a step limit of {RETRY_STEP}", flush=True)
-        figures = spice.parse_figures(log, names)
-        return [comparator.decision_bit(figures[name], self.vdd) for name in names]
+                print(f"ngspice run {self.runs}: {error}, rerun at a step limit of {self.steps[attempt + 1]}",
+                      flush=True)
 
     def votes(self, code, votes, forced=0.0):
         """Decisions at zero input (plus a forced offset) with the code's shifted word, trim common mode, HA."""
@@ -204,6 +208,27 @@ def sweep(bench):
     print(f"ngspice runs: {bench.runs}", flush=True)
 
 
+def drift(bench, codes_text):
+    """Offset with the code that the search found for this sample at another temperature (TRIM_CODES set).
+
+    codes_text maps each seed to its code, as "0:16,1:15", where seed 0 is the nominal circuit.
+    """
+    try:
+        codes = {int(seed): int(code) for seed, code in (item.split(":") for item in codes_text.split(","))}
+    except ValueError:
+        raise SystemExit(f"TRIM_CODES must read seed:code,seed:code, got {codes_text!r}") from None
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    if seed not in codes:
+        raise SystemExit(f"TRIM_CODES holds no code for seed {seed}")
+    code = codes[seed]
+    settings = {"found": (normal_word(code), comparator.TRIM_CM, "ha")}
+    offsets = comparator.bisect_offsets(bench.decide_many(settings), {"found": (-RESIDUAL, RESIDUAL)}, FINE,
+                                        wide={"found": (-WIDE, WIDE)})
+    print(f"offset with pin code {code}: {offsets['found'] * 1e3:.3f} mV", flush=True)
+    print(f"drift_offset_mv = {offsets['found'] * 1e3:.6g}")
+    print(f"ngspice runs: {bench.runs}", flush=True)
+
+
 def main():
     bench = Bench()
     nominal = not os.environ.get("SIGNOFF_SEED")
@@ -211,6 +236,9 @@ def main():
           flush=True)
     if os.environ.get("TRIM_SWEEP"):
         sweep(bench)
+        return
+    if os.environ.get("TRIM_CODES"):
+        drift(bench, os.environ["TRIM_CODES"])
         return
 
     # tester's search, and on the nominal circuit the searches with an offset forced

@@ -19,10 +19,10 @@ outside the locked limits.
      - A plain transmission gate at ss, 1.08 V, 0 C is near threshold at mid-scale, so R_on varies by tens of
        kilohms. Widening it raises the hold leakage at ff, 1.32 V, 70 C to tens of LSB of droop.
      - fatal
-     - Bootstrapped NMOS gate, taken below VSS while holding. The first cut uses a plain gate, which meets the
-       typical corner only; the bootstrap is listed as open.
+     - Bootstrapped NMOS gate, taken below VSS while holding.
      - ``sampling`` bench, rows ``sampling_ron`` (at most 600 ohm at ss_cold) and ``sampling_droop`` (at most
-       0.5 LSB at ff_hot on +899.4 mV).
+       0.5 LSB at ff_hot on +899.4 mV), and the ``model`` bench, whose model takes R_on(V) and the hold
+       leakage from a run of the switches of every sample (row ``sndr``).
    * - DR-2
      - A wide switch and the comparator input add 45 fF to a 12 fF unit, which is a 0.54% gain error and 2.5
        LSB at the ends of the range.
@@ -55,7 +55,9 @@ outside the locked limits.
      - serious
      - Step 6 switches 14 Cu, which leaves 2 LSB of redundancy, and the weak-inversion pair keeps the trim
        effect nearly independent of common mode.
-     - ``trim`` bench figure ``ha_offset_shift_mv`` (HA offset at 29 mV against 1 mV common mode).
+     - ``trim`` bench figure ``ha_offset_shift_mv`` (HA offset at 29 mV against 1 mV common mode), and the
+       ``model`` bench, whose model takes the HA offset at 29 mV and 1 mV common mode of every sample and
+       interpolates it at each step's common mode (rows ``sndr`` and ``sndr_nominal``).
    * - DR-7
      - The mode released at r12 while the Di nodes were still high, so the mode capacitor kept a charge.
      - minor
@@ -158,7 +160,9 @@ calculation.
      - serious
      - Both are bisected on every mismatch sample at every corner.
      - ``trim`` bench on 20 samples at every corner, rows ``la_ha_offset`` (within 8 mV) and
-       ``ha_offset_shift`` (within 2 mV).
+       ``ha_offset_shift`` (within 2 mV), and the ``model`` bench, which bisects the LA offset at the five LA
+       common modes and the HA offset at 29 mV and 1 mV on every sample after the tester's search (row
+       ``sndr``, 20 samples at every corner).
    * - DR-13
      - With half-unit words the trim table either missed the reach or left more than 1.5 mV, and the step near
        zero bounded only a search without a shift.

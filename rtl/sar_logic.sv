@@ -45,6 +45,7 @@ module sar_logic (
   logic       tester;
   logic [3:0] decision;
   logic [9:0] code;
+  logic       frame_end;
 
   // Sum the weights
   // Decisions 1 to 10 are held in the P switch word, decision 11 is still on cmp.
@@ -54,7 +55,11 @@ module sar_logic (
       if (sw_p[k]) code = code + weight(k);
   end
 
+  assign frame_end = enable && !track && decision == LAST_DECISION;
+
   // Sequence the frame
+  // Each register is assigned once per edge. A second assignment at the same edge shows in Icarus
+  // as a zero-width pulse, which an edge-triggered testbench or model counts as an edge.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       track    <= 1'b0;
@@ -68,10 +73,25 @@ module sar_logic (
       d        <= '0;
       done     <= 1'b0;
     end else begin
-      done   <= 1'b0;
-      tester <= 1'b0;
+      // Publish the code, also at the edge that starts the next frame
+      done <= frame_end;
+      if (frame_end) d <= code;
 
-      if (track) begin
+      // SAMPLE held high past r1 is the tester state: the switches stay closed with the plates at
+      // VREF, and the comparator evaluates in HA every period, so the trim can be searched from the
+      // pins with both inputs at the last-step common mode.
+      tester <= sample && track;
+
+      // Start a frame, which also aborts one in progress
+      if (sample) begin
+        track    <= 1'b1;
+        track_n  <= 1'b0;
+        enable   <= track;
+        mode     <= track;
+        decision <= 4'd0;
+        sw_p     <= '0;
+        sw_n     <= '0;
+      end else if (track) begin
         track    <= 1'b0;
         track_n  <= 1'b1;
         enable   <= 1'b1;
@@ -79,8 +99,6 @@ module sar_logic (
         decision <= 4'd1;
       end else if (enable) begin
         if (decision == LAST_DECISION) begin
-          d        <= code;
-          done     <= 1'b1;
           enable   <= 1'b0;
           decision <= 4'd0;
           sw_p     <= '0;
@@ -95,28 +113,16 @@ module sar_logic (
           decision <= decision + 4'd1;
         end
       end
-
-      // Start a frame, which also aborts one in progress
-      // SAMPLE held high past r1 is the tester state: the switches stay closed with the plates at
-      // VREF, and the comparator evaluates in HA every period, so the trim can be searched from the
-      // pins with both inputs at the last-step common mode.
-      if (sample) begin
-        track    <= 1'b1;
-        track_n  <= 1'b0;
-        enable   <= track;
-        mode     <= track;
-        tester   <= track;
-        decision <= 4'd0;
-        sw_p     <= '0;
-        sw_n     <= '0;
-      end
     end
   end
 
   // Gate the comparator clock
   // The enable only changes at a rising CLK edge, where the inverted CLK is already low, so the
-  // gated clock cannot glitch. It idles low, which holds the comparator in reset.
-  assign clkc = !clk && enable;
+  // gated clock cannot glitch. It idles low, which holds the comparator in reset. The kit's cell is
+  // placed by name so that the constraints can time the enable against CLK at its pins. The kit's
+  // latch-based gate is not used because its latch has no reset and could leave clkc high after
+  // power-up.
+  sg13g2_nor2b_1 comparator_clock_gate (.Y(clkc), .A(clk), .B_N(enable));
 
   assign cmp_out = cmp;
   // Select the trim word

@@ -16,6 +16,10 @@ READ_BEFORE_RESET = 5e-9
 TRIM_CM = 0.001
 HA_FIRST_CM = 0.029
 
+class Undecided(SimulationError):
+    """An output left between the rails at the read."""
+
+
 class OutsideBracket(SimulationError):
     """A threshold that lies outside the bracket given for it."""
 
@@ -26,7 +30,7 @@ def decision_bit(volts, vdd):
         return 1
     if volts < 0.2 * vdd:
         return 0
-    raise SimulationError(f"output at {volts:.3f} V is no decision at VDD {vdd} V")
+    raise Undecided(f"output at {volts:.3f} V is no decision at VDD {vdd} V")
 
 
 def bisect_offsets(decide_many, brackets, resolution, wide=None):

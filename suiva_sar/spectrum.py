@@ -1,4 +1,4 @@
-"""Sine-record SNDR"""
+"""Sine-record SNDR and SFDR"""
 
 import math
 from typing import NamedTuple
@@ -14,14 +14,14 @@ class Sndr(NamedTuple):
     signal_bin: int
 
 
-def sndr(record, cycles=None, leakage_bins=1):
-    """Return the SNDR and ENOB of a coherently sampled sine record.
+class Sfdr(NamedTuple):
+    sfdr_db: float
+    signal_bin: int
+    spur_bin: int
 
-    The record is taken with a rectangular window, so it must hold a whole number of input
-    cycles. The signal is the bin at cycles, or the largest bin between DC and Nyquist when
-    cycles is None. The signal power takes that bin and leakage_bins on each side. DC is
-    excluded, and every other bin up to Nyquist counts as noise and distortion.
-    """
+
+def _one_sided(record, cycles, leakage_bins):
+    """Check a record, and return its one-sided power per bin, its signal bin and the leakage bins."""
     samples = finite_vector("record", record, minimum=16)
     if np.ptp(samples) == 0:
         raise ValueError("record is constant")
@@ -45,6 +45,18 @@ def sndr(record, cycles=None, leakage_bins=1):
         signal = int(cycles)
     if signal - leakage_bins < 1 or signal + leakage_bins >= nyquist:
         raise ValueError(f"signal bin {signal} with {leakage_bins} leakage bins must lie between DC and Nyquist")
+    return power, signal, leakage_bins
+
+
+def sndr(record, cycles=None, leakage_bins=1):
+    """Return the SNDR and ENOB of a coherently sampled sine record.
+
+    The record is taken with a rectangular window, so it must hold a whole number of input
+    cycles. The signal is the bin at cycles, or the largest bin between DC and Nyquist when
+    cycles is None. The signal power takes that bin and leakage_bins on each side. DC is
+    excluded, and every other bin up to Nyquist counts as noise and distortion.
+    """
+    power, signal, leakage_bins = _one_sided(record, cycles, leakage_bins)
 
     # split signal from noise and distortion
     signal_power = power[signal - leakage_bins : signal + leakage_bins + 1].sum()
@@ -53,3 +65,22 @@ def sndr(record, cycles=None, leakage_bins=1):
         return Sndr(sndr_db=math.inf, enob=math.inf, signal_bin=signal)
     ratio_db = 10 * math.log10(signal_power / noise_power)
     return Sndr(sndr_db=ratio_db, enob=(ratio_db - 1.76) / 6.02, signal_bin=signal)
+
+
+def sfdr(record, cycles=None, leakage_bins=1):
+    """Return the SFDR of a coherently sampled sine record, in dB below the signal.
+
+    The signal is found and its power taken as in sndr. The spur is the largest single bin
+    from bin 1 up to and including Nyquist, outside the signal and its leakage bins.
+    """
+    power, signal, leakage_bins = _one_sided(record, cycles, leakage_bins)
+
+    # mask the signal and DC, then take the largest bin left
+    signal_power = power[signal - leakage_bins : signal + leakage_bins + 1].sum()
+    spurs = power.copy()
+    spurs[0] = 0.0
+    spurs[signal - leakage_bins : signal + leakage_bins + 1] = 0.0
+    spur = int(np.argmax(spurs))
+    if spurs[spur] <= 0:
+        return Sfdr(sfdr_db=math.inf, signal_bin=signal, spur_bin=None)
+    return Sfdr(sfdr_db=10 * math.log10(signal_power / spurs[spur]), signal_bin=signal, spur_bin=spur)

@@ -42,7 +42,7 @@ def test_parse_rejects_missing_and_garbled():
 def test_decision_levels():
     assert comparator.decision_bit(1.19, 1.2) == 1
     assert comparator.decision_bit(0.01, 1.2) == 0
-    with pytest.raises(comparator.SimulationError):
+    with pytest.raises(comparator.Undecided):
         comparator.decision_bit(0.62, 1.2)
 
 
@@ -267,3 +267,42 @@ def test_predicted_bracket_is_wide_without_a_model(monkeypatch):
     bench = load_trim_bench()
     monkeypatch.setenv("SIGNOFF_CORNER", "nokit_corner")
     assert bench.predicted(trim.TABLE[0], found=16) == (-bench.WIDE, bench.WIDE)
+
+
+# step limits of the trim bench
+def ladder_bench(monkeypatch, tmp_path, levels):
+    """A trim bench whose ngspice runs read one output level per step limit, recording the limits tried."""
+    bench_module = load_trim_bench()
+    for name, value in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "n.spice"),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.2")):
+        monkeypatch.setenv(name, value)
+    tried = []
+
+    def fake_run_log(deck, folder, name):
+        step = deck.split("\ntran ")[1].split()[3]
+        tried.append(step)
+        level = levels[len(tried) - 1]
+        if level is None:
+            raise spice.TimestepTooSmall("timestep too small")
+        return "\n".join(f"cycle{cycle} = {level}" for cycle in range(2))
+
+    monkeypatch.setattr(bench_module.spice, "run_log", fake_run_log)
+    return bench_module.Bench(), tried
+
+
+def test_undecided_run_is_taken_again_at_the_next_step(monkeypatch, tmp_path):
+    bench, tried = ladder_bench(monkeypatch, tmp_path, [0.6, 1.19])
+    state = (trim.array_word(16), 0.0, comparator.TRIM_CM, "ha")
+    assert bench.decisions([state, state]) == [1, 1]
+    assert tried == ["5n", "2n"]
+
+
+def test_stalled_runs_climb_the_whole_ladder_then_fail(monkeypatch, tmp_path):
+    bench, tried = ladder_bench(monkeypatch, tmp_path, [None, 0.6, 0.01])
+    state = (trim.array_word(16), 0.0, comparator.TRIM_CM, "ha")
+    assert bench.decisions([state, state]) == [0, 0]
+    assert tried == ["5n", "2n", "0.7n"]
+    bench, tried = ladder_bench(monkeypatch, tmp_path, [0.6, 0.6, 0.6])
+    with pytest.raises(comparator.Undecided):
+        bench.decisions([state, state])
+    assert tried == ["5n", "2n", "0.7n"]

@@ -162,6 +162,51 @@ def test_trim_bench_refuses_short_table(tmp_path, expected_table):
     assert figures["failures"] > 0
 
 
+def test_model_bench(tmp_path):
+    params_file = benches.write_model_parameters(tmp_path)
+    status, output, figures = benches.run("tb_model", tmp_path, params_file=params_file)
+    print(output)
+    assert status == 0
+    assert figures["failures"] == 0
+    assert figures["model_frames"] == 525
+    assert figures["model_frames_aborted"] == 1
+    assert figures["boundary_pairs"] == 57
+    assert figures["model_tester_checks"] == 16
+    for what, vid, code in (("negative full scale", "-1000.0000", 0),
+                            ("code 1 above its edge", "-997.5586", 1),
+                            ("code 1023 above its edge", "998.5352", 1023),
+                            ("over range, positive", "1500.0000", 1023),
+                            ("first frame after the reset", "-200.1465", 409)):
+        assert re.search(rf"{what} +Vid +{re.escape(vid)} mV +code +{code} +ideal +{code} +ok", output), what
+    assert re.search(r"after the tester state +Vid +-600\.1465 mV +code +204 +ideal +204", output)
+
+
+def test_model_bench_needs_its_parameters(tmp_path):
+    status, output, figures = benches.run("tb_model", tmp_path)
+    assert status != 0
+    assert figures.get("failures") != 0
+    assert "no parameter file" in output
+
+
+def test_benches_need_the_kits_cell_models(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(RuntimeError, match="no cell models at .*nokit"):
+        benches.build("tb_frame", tmp_path)
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(RuntimeError, match="PDK_ROOT is not set"):
+        benches.build("tb_frame", tmp_path)
+    assert not (tmp_path / "tb_frame.vvp").exists()
+
+
+def test_runner_fails_without_the_kits_cell_models(tmp_path):
+    env = {name: value for name, value in os.environ.items() if name not in ("PDK_ROOT", "SIGNOFF_DIR")}
+    for option in ([], ["--counts-only"]):
+        result = subprocess.run(["python3", str(RTL / "tb" / "run.py"), "--workdir", str(tmp_path)] + option,
+                                capture_output=True, text=True, cwd=ROOT, timeout=600, env=env)
+        assert result.returncode == 1
+        assert "FAIL: tb_frame did not run: PDK_ROOT is not set" in result.stdout
+
+
 def test_runner_totals(tmp_path):
     result = subprocess.run(["python3", str(RTL / "tb" / "run.py"), "--workdir", str(tmp_path)],
                             capture_output=True, text=True, cwd=ROOT, timeout=600)
@@ -171,25 +216,66 @@ def test_runner_totals(tmp_path):
     assert lines[-2:] == ["failures = 0", "unknown_outputs = 0"]
 
 
+def runner_copy(folder, old=None, new=None):
+    """Copy what rtl/tb/run.py needs, with one slip planted in the logic, and return the copy's runner."""
+    for name in ("rtl", "model", "suiva_sar", "tools"):
+        shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
+    if old is not None:
+        logic = folder / "rtl" / "sar_logic.sv"
+        text = logic.read_text()
+        assert text.count(old) == 1
+        logic.write_text(text.replace(old, new))
+    return folder / "rtl" / "tb" / "run.py"
+
+
+@pytest.mark.parametrize("counts_only, status", [(False, 1), (True, 0)])
+def test_runner_status_with_failures(tmp_path, counts_only, status):
+    runner = runner_copy(tmp_path / "copy", "6:       weight = 10'd28;", "6:       weight = 10'd32;")
+    command = ["python3", str(runner), "--workdir", str(tmp_path / "work")]
+    if counts_only:
+        command.append("--counts-only")
+    result = subprocess.run(command, capture_output=True, text=True, cwd=tmp_path / "copy", timeout=600,
+                            env={k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"})
+    lines = result.stdout.splitlines()
+    assert result.returncode == status
+    assert lines[-1] == "unknown_outputs = 0"
+    assert int(lines[-2].removeprefix("failures = ")) > 100
+    assert "did not run" not in result.stdout
+
+
+def test_runner_fails_a_bench_that_does_not_build(tmp_path):
+    runner = runner_copy(tmp_path / "copy", "  assign cmp_out = cmp;", "  assign cmp_out = cmp")
+    for option in ([], ["--counts-only"]):
+        result = subprocess.run(["python3", str(runner), "--workdir", str(tmp_path / "work")] + option,
+                                capture_output=True, text=True, cwd=tmp_path / "copy", timeout=600)
+        assert result.returncode == 1
+        assert "FAIL: tb_model did not run" in result.stdout
+
+
 # planted slips that the benches must catch
 
+GATE = "sg13g2_nor2b_1 comparator_clock_gate (.Y(clkc), .A(clk), .B_N(enable));"
+
 SLIPS = {
-    "clock_gate_without_enable": ("tb_frame", "assign clkc = !clk && enable;", "assign clkc = !clk;"),
-    "clock_gate_on_high_phase": ("tb_frame", "assign clkc = !clk && enable;", "assign clkc = clk && enable;"),
+    "clock_gate_without_enable": ("tb_frame", GATE, GATE.replace(".B_N(enable)", ".B_N(1'b1)")),
+    "clock_gate_on_high_phase": ("tb_frame", GATE, GATE.replace(".A(clk)", ".A(!clk)")),
     "mode_one_decision_late": ("tb_frame", "FIRST_HA_DECISION = 6;", "FIRST_HA_DECISION = 7;"),
     "weight_off_by_four": ("tb_frame", "10'd268;", "10'd264;"),
     "sides_swapped": ("tb_frame", "sw_p[k] <= cmp;", "sw_p[k] <= !cmp;"),
-    "done_held": ("tb_frame", "      done   <= 1'b0;\n", ""),
+    "done_held": ("tb_frame", "      done <= frame_end;", "      if (frame_end) done <= 1'b1;"),
     "track_n_left_low": ("tb_frame", "        track_n  <= 1'b1;\n        enable   <= 1'b1;", "        enable   <= 1'b1;"),
     "enable_set_at_sample": ("tb_frame", "        enable   <= track;", "        enable   <= 1'b1;"),
     "cmp_pin_inverted": ("tb_frame", "assign cmp_out = cmp;", "assign cmp_out = !cmp;"),
     "switch_word_not_reset": ("tb_reset", "      sw_p     <= '0;\n      sw_n     <= '0;\n      d ",
                               "      sw_n     <= '0;\n      d "),
     "mode_not_reset": ("tb_reset", "      mode     <= 1'b0;\n      sw_p", "      sw_p"),
-    "shift_never_applied": ("tb_tester", "        tester   <= track;", "        tester   <= 1'b0;"),
+    "shift_never_applied": ("tb_tester", "      tester <= sample && track;", "      tester <= 1'b0;"),
     "shift_in_every_frame": ("tb_tester", "assign trim_word = tester ? trim_decode_shifted(trim) : trim_decode(trim);",
                              "assign trim_word = trim_decode_shifted(trim);"),
-    "shift_held_after_release": ("tb_tester", "      tester <= 1'b0;\n", "\n"),
+    "shift_held_after_release": ("tb_tester", "      tester <= sample && track;",
+                                 "      if (sample) tester <= track;"),
+    "track_assigned_twice": ("tb_tester", "      // Start a frame,",
+                             "      track <= 1'b0;\n      track_n <= 1'b1;\n\n      // Start a frame,"),
     "shift_missing_from_decode": ("tb_trim", "assign trim_word = tester ? trim_decode_shifted(trim) : trim_decode(trim);",
                                   "assign trim_word = trim_decode(trim);"),
 }
@@ -200,6 +286,27 @@ def test_bench_catches_slip(tmp_path, slip, expected_table):
     bench, old, new = SLIPS[slip]
     source, include = mutate(tmp_path, old, new)
     status, output, figures = benches.run(bench, tmp_path, source=source, include=include, hex_file=expected_table[0])
+    print(output[-2000:])
+    assert status != 0
+    assert figures["failures"] > 0
+
+
+MODEL_SLIPS = {
+    "weight_six_binary": ("6:       weight = 10'd28;", "6:       weight = 10'd32;"),
+    "last_decision_dropped": ("code = {9'd0, cmp};", "code = 10'd0;"),
+    "sides_swapped": ("sw_p[k] <= cmp;\n              sw_n[k] <= !cmp;",
+                      "sw_p[k] <= !cmp;\n              sw_n[k] <= cmp;"),
+    "tester_frame_never_starts": ("        enable   <= track;", "        enable   <= 1'b0;"),
+}
+
+
+@pytest.mark.parametrize("slip", sorted(MODEL_SLIPS))
+def test_model_bench_catches_slip(tmp_path, slip):
+    old, new = MODEL_SLIPS[slip]
+    source, include = mutate(tmp_path, old, new)
+    params_file = benches.write_model_parameters(tmp_path)
+    status, output, figures = benches.run("tb_model", tmp_path, source=source, include=include,
+                                          params_file=params_file)
     print(output[-2000:])
     assert status != 0
     assert figures["failures"] > 0
@@ -224,7 +331,7 @@ def cosim_deck(folder, source=RTL / "sar_logic.sv", wrapper_swap=None, image=Tru
     (folder / "spice").mkdir()
     if image:
         subprocess.run(["iverilog", "-g2012", "-I", str(RTL), "-o", str(folder / "build" / "rtl" / "sar_logic.vvp"),
-                        str(source)], check=True, capture_output=True, text=True)
+                        "-l", str(benches.stdcell_models()), str(source)], check=True, capture_output=True, text=True)
     wrapper = (ROOT / "spice" / "sar_logic_io.sp").read_text()
     if wrapper_swap:
         old, new = wrapper_swap
@@ -299,7 +406,7 @@ def test_cosim_two_frames(cosim_folder):
 def test_cosim_catches_ungated_clock_and_fast_mode(cosim_folder):
     # Plant two slips at once to keep to one run: an ungated comparator clock and
     # a plain buffer on MODE in place of the delay cell.
-    source, _ = mutate(cosim_folder, "assign clkc = !clk && enable;", "assign clkc = !clk;")
+    source, _ = mutate(cosim_folder, GATE, GATE.replace(".B_N(enable)", ".B_N(1'b1)"))
     deck = cosim_deck(cosim_folder / "run", source=source,
                       wrapper_swap=("xbuf_mode MODE mode_a VDDD VSS sg13g2_dlygate4sd3_1",
                                     "xbuf_mode MODE mode_a VDDD VSS sg13g2_buf_1"))

@@ -1,11 +1,11 @@
-"""SNDR tests"""
+"""SNDR and SFDR tests"""
 
 import math
 
 import numpy as np
 import pytest
 
-from suiva_sar.spectrum import sndr
+from suiva_sar.spectrum import sfdr, sndr
 from suiva_sar.weights import convert, ideal_code
 
 LENGTH = 4096
@@ -87,3 +87,64 @@ def test_rejects_bad_records():
             sndr(sine(), leakage_bins=leakage)
     with pytest.raises(ValueError):
         sndr(sine(cycles=1), cycles=1, leakage_bins=1)
+
+
+def test_sfdr_of_one_spur():
+    record = sine() + sine(1e-3, 403)
+    result = sfdr(record)
+    assert result.signal_bin == CYCLES
+    assert result.spur_bin == 403
+    assert result.sfdr_db == pytest.approx(60.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("larger, smaller", [(101, 403), (403, 101)])
+def test_sfdr_takes_the_larger_spur(larger, smaller):
+    record = sine() + sine(0.02, larger) + sine(0.005, smaller)
+    result = sfdr(record)
+    assert result.spur_bin == larger
+    assert result.sfdr_db == pytest.approx(20 * math.log10(1 / 0.02), abs=1e-6)
+
+
+def test_sfdr_of_a_quantised_sine():
+    # a -50 dBc third harmonic, aliased, stands above the spurs of 10-bit quantisation
+    amplitude = 511.0
+    phase = CYCLES * PHASE + 0.3
+    codes = np.floor(amplitude * (np.sin(phase) + 10 ** (-50 / 20) * np.sin(3 * phase))) + 512
+    result = sfdr(codes, cycles=CYCLES)
+    assert result.spur_bin == 3 * CYCLES - LENGTH
+    assert result.sfdr_db == pytest.approx(50.0, abs=0.3)
+
+
+def test_sfdr_spur_at_nyquist_and_dc_excluded():
+    record = 300.0 + sine() + 1e-3 * np.cos(np.pi * np.arange(LENGTH))
+    result = sfdr(record)
+    assert result.spur_bin == LENGTH // 2
+    assert result.sfdr_db == pytest.approx(10 * math.log10(0.5 / 1e-3**2), abs=1e-6)
+
+
+def test_sfdr_skips_leakage_bins():
+    record = sine() + sine(0.01, CYCLES + 1) + sine(1e-3, 700)
+    assert sfdr(record, leakage_bins=1).spur_bin == 700
+    without = sfdr(record, leakage_bins=0)
+    assert without.spur_bin == CYCLES + 1
+    assert without.sfdr_db == pytest.approx(40.0, abs=1e-6)
+
+
+def test_sfdr_of_the_named_signal():
+    record = sine(1.0, 101) + sine(0.3, 403)
+    result = sfdr(record, cycles=403)
+    assert (result.signal_bin, result.spur_bin) == (403, 101)
+    assert result.sfdr_db == pytest.approx(-20 * math.log10(1 / 0.3), abs=1e-6)
+
+
+def test_sfdr_rejects_bad_records():
+    for record in ([], None, np.ones(LENGTH), sine()[:15], np.append(sine(), np.inf), sine().reshape(64, 64),
+                   ["a"] * 32):
+        with pytest.raises(ValueError):
+            sfdr(record)
+    for cycles in (0, LENGTH // 2, 3.5, -5):
+        with pytest.raises(ValueError):
+            sfdr(sine(), cycles=cycles)
+    for leakage in (-1, 0.5):
+        with pytest.raises(ValueError):
+            sfdr(sine(), leakage_bins=leakage)

@@ -11,12 +11,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl"
-BENCHES = ("tb_frame", "tb_reset", "tb_trim", "tb_tester")
+BENCHES = ("tb_frame", "tb_reset", "tb_trim", "tb_tester", "tb_model")
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (-?\d+)$")
 TOTALS = ("failures", "unknown_outputs")
 
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT))
 import gen_trim_table  # noqa: E402
+from suiva_sar import model  # noqa: E402
 
 
 def write_expected_table(workdir):
@@ -30,23 +32,41 @@ def write_expected_table(workdir):
     return hex_file, current
 
 
+def write_model_parameters(workdir):
+    """Write the parameters with which the converter model converts ideally."""
+    return model.write_parameters(workdir / "model_ideal.params", model.ideal_parameters())
+
+
+def stdcell_models():
+    """Return the kit's Verilog models of the standard cells, which the logic places by name."""
+    if not os.environ.get("PDK_ROOT"):
+        raise RuntimeError("PDK_ROOT is not set, so the kit's cell models cannot be found")
+    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v"
+    if not path.is_file():
+        raise RuntimeError(f"no cell models at {path}")
+    return path
+
+
 def build(bench, workdir, source=RTL / "sar_logic.sv", include=RTL):
     """Compile one testbench with the logic and return the vvp file."""
     output = workdir / f"{bench}.vvp"
+    analog = [str(model.MODEL / name) for name in model.ANALOG_SOURCES] if bench == "tb_model" else []
     command = ["iverilog", "-g2012", "-Wall", "-I", str(include), "-I", str(RTL / "tb"), "-o", str(output),
-               str(source), str(RTL / "tb" / f"{bench}.sv")]
+               "-l", str(stdcell_models()), str(source)] + analog + [str(RTL / "tb" / f"{bench}.sv")]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"iverilog failed on {bench}:\n{result.stdout}{result.stderr}")
     return output
 
 
-def run(bench, workdir, source=RTL / "sar_logic.sv", include=RTL, hex_file=None):
+def run(bench, workdir, source=RTL / "sar_logic.sv", include=RTL, hex_file=None, params_file=None):
     """Build and run one testbench, returning its exit status, output and figures."""
     vvp = build(bench, workdir, source, include)
     command = ["vvp", "-n", str(vvp)]
     if hex_file:
         command.append(f"+table={hex_file}")
+    if params_file:
+        command.append(f"+params={params_file}")
     result = subprocess.run(command, capture_output=True, text=True, cwd=workdir, timeout=120)
     output = result.stdout + result.stderr
     figures = {}
@@ -61,6 +81,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workdir", type=Path, default=os.environ.get("SIGNOFF_DIR"),
                         help="folder for the compiled benches (default: $SIGNOFF_DIR or a new temporary folder)")
+    parser.add_argument("--counts-only", action="store_true", default=bool(os.environ.get("SIGNOFF_DIR")),
+                        help="exit 0 once every bench has run and printed its counts, so that the counts alone "
+                             "judge the logic (default under signoff)")
     args = parser.parse_args()
     workdir = (args.workdir or Path(tempfile.mkdtemp(prefix="sar_logic_tb_"))).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -75,10 +98,11 @@ def main():
         broken += 1
 
     # Run each bench
+    params_file = write_model_parameters(workdir)
     for bench in BENCHES:
         print(f"--- {bench}", flush=True)
         try:
-            status, output, figures = run(bench, workdir, hex_file=hex_file)
+            status, output, figures = run(bench, workdir, hex_file=hex_file, params_file=params_file)
         except (RuntimeError, subprocess.TimeoutExpired, OSError) as error:
             print(f"FAIL: {bench} did not run: {error}")
             broken += 1
@@ -101,6 +125,11 @@ def main():
     totals["failures"] += broken
     for name in TOTALS:
         print(f"{name} = {totals[name]}")
+
+    # Under signoff a non-zero exit means that the benches did not run, and the row goes unmeasured
+    # instead of failing on its count.
+    if args.counts_only:
+        return 1 if broken else 0
     return 1 if totals["failures"] or totals["unknown_outputs"] else 0
 
 

@@ -21,6 +21,8 @@ module tb_frame;
   logic [4:0]  trim = 5'd16;
   logic        cmp = 1'b0;
   `include "dut.svh"
+  `include "watch_outputs.svh"
+  `include "capacitors.svh"
 
   always #(HALF_PERIOD) clk = !clk;
 
@@ -29,21 +31,6 @@ module tb_frame;
   // c_k LSB when sw_p[k] is set, and the N side when sw_n[k] is set.
   real vid = 0.0;
   real held = 0.0;
-
-  function automatic int capacitor(input int k);
-    case (k)
-      1: capacitor = 218;
-      2: capacitor = 134;
-      3: capacitor = 72;
-      4: capacitor = 38;
-      5: capacitor = 20;
-      6: capacitor = 14;
-      7: capacitor = 8;
-      8: capacitor = 4;
-      9: capacitor = 2;
-      default: capacitor = 1;
-    endcase
-  endfunction
 
   function automatic real residue();
     residue = held;

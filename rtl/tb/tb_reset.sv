@@ -15,6 +15,7 @@ module tb_reset;
   logic [4:0]  trim = 5'd9;
   logic        cmp = 1'b1;
   `include "dut.svh"
+  `include "watch_outputs.svh"
 
   int unknown_outputs = 0;
   logic clock_running = 1'b0;

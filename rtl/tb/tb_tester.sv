@@ -14,6 +14,7 @@ module tb_tester;
   logic [4:0]  trim = 5'd16;
   logic        cmp = 1'b0;
   `include "dut.svh"
+  `include "watch_outputs.svh"
 
   int evaluations = 0;
   int mode_while_clkc = 0;

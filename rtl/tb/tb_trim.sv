@@ -13,6 +13,7 @@ module tb_trim;
   logic [4:0]  trim = 5'd0;
   logic        cmp = 1'b0;
   `include "dut.svh"
+  `include "watch_outputs.svh"
 
   // normal words first, then the shifted words
   logic [11:0] expected [0:2 * CODES - 1];

@@ -504,3 +504,87 @@ extracted core (`make crossings`, 6.8 minutes, every run kept going after a miss
 
 The energy rows hold at tt only and the noise ratio already misses at the nominal corners. The latch share grows
 at ff and 70 C; which currents make it grow was not run down.
+
+## Model bench over the CPU budget
+
+The model bench makes its own block runs at every corner and mismatch sample, 63 runs in all, so it could not
+simply repeat the trim bench. Its first cut took 48 s for the comparator alone at tt on an idle machine (the
+tester's search and seven offsets at a 2 ns step limit), and a CI run loads every core, which made the trim
+bench's samples take 1.7 times their idle time in the CI run of 3987c93 (86 s against 51 s). Sixty of those
+would have taken the whole CI past 200 CPU-minutes. Four changes followed, each checked against a run of the
+earlier version:
+
+- Gear at a 5 ns step limit gave exactly the offsets of the 2 ns limit in the model bench's comparator runs,
+  nominal circuit at tt, ss_cold and ff_hot, and 35% less CPU time (a hand run of `comparator_offsets` on
+  the decks that signoff wrote, both limits). A run that leaves an output undecided or stops on a timestep
+  too small is taken again at 2 ns and then at 0.7 ns, so a damped regeneration costs a rerun, never a wrong
+  bit. The trim bench uses the same ladder: at 5 ns it printed exactly the figures of CI 3987c93 for the
+  nominal circuit and two samples each at ff_hot and ss_cold (`signoff sim signoff/suiva_sar.toml trim
+  --corner ff_hot,ss_cold --samples 2`), with no rerun, and a sample took 40 s instead of 51 s.
+- The LA offsets are bisected only to 2 mV in a 4 mV bracket, because every LA decision carries at least 10
+  LSB of redundancy; the HA offsets to 0.125 mV at 1 mV and 0.25 mV at 29 mV common mode.
+- The noise estimate runs one clocked transient for the window and trip level of both modes and one deck of
+  held copies for .noise, with a logarithmic sweep of 50 points a decade, instead of the noise bench's three
+  copies in every transient. At tt it gave 0.071 mV in HA and 0.126 mV in LA, against 0.076 and 0.127 mV from
+  the noise bench (run 3987c93).
+- The sine has 1024 conversions (509 periods), which the model converts in about 1.7 s.
+
+A nominal model run now takes about 36 s idle: 3 s for the switches and arrays, 1 s for the hold leakage,
+24 s for the search and the offsets, 5 s for the noise estimate and 2 s for the model. Eight runs at ss_cold
+and ff_hot (nominal and three samples each) took 312 s of CPU on a loaded machine (`signoff sim
+signoff/suiva_sar.toml model --corner ff_hot,ss_cold --samples 3 -j 3`), with SNDR from 60.8 to 61.5 dB.
+
+## Model against the transistors at the end of the range
+
+At tt the -899.4 mV input converts to 50 on the transistors and to 51 on the model, one LSB apart and within
+the 1 LSB of `model_agrees`; the other seven inputs agree, and all eight agree at ss_cold and ff_hot (`signoff
+sim signoff/suiva_sar.toml dc_codes`, all three corners). The transistors see the 0.12% gain error of the
+extracted input wiring. The model's measured steps hold 0.096% of it (step 1 reads 0.42537 V against
+0.42578 V), short of the 0.11% that moves the centre of code 51 across its lower edge. Its arrays are
+measured with both plates falling from 1 V, and the charge that the switches inject when they open, which
+depends on the input, is not modelled. Neither was run down further.
+
+## Capacitor-size slip in the array generator
+
+The planted circuit fault for the model (`tests/faults/cdac_swapped_sizes.patch`) makes the array generator
+type its own table of sizes with the last two swapped, so capacitor 9 holds 1 Cu and capacitor 10 holds 2 Cu
+while the logic still weighs them 4 and 2. The model bench measures the steps from the regenerated arrays, and
+its nominal SNDR falls from 60.8 to 61.3 dB to 52.3 to 52.5 dB at the three corners, under the 56 dB of
+`sndr_nominal` (`signoff run signoff/suiva_sar.toml --only faults` on a copy that held this fault alone,
+stopped once the fault's three runs had ended). Swapping capacitors 6 and 7 instead took the model of the tt
+parameters to 33.7 dB, so the smaller slip was kept as the one that the row must still see.
+
+## Comparator clock gate not timed
+
+The first flow put a combinational generated clock on the clkc port, so OpenSTA timed the mode, the trim word
+and the comparator's decision against it, but not the race at the gate between the enable register and CLK.
+The synthesised gate had a generated name, OpenSTA infers no gating check on a gate that drives no register,
+and check_setup listed clkc as unconstrained; by hand the enable reached the gate 0.2 to 0.4 ns after CLK. The
+gate is now the kit's sg13g2_nor2b_1 placed by name (`comparator_clock_gate`), and two data checks at its pins
+require the enable to change after CLK rises there and before it falls, with a multicycle pair that puts them
+on those edges. Their slacks are 0.56 ns (hold) at the slow corner and 0.24 ns at the fast one, and both enter
+the printed slacks: a scratch run with 900 ns added to the enable gave a setup slack of -112 ns, and one with
+1 ns added to CLK's path to the gate a hold slack of -0.76 ns (`signoff sim signoff/suiva_sar.toml flow`).
+The kit's latch-based gate sg13g2_lgcp_1 was not used, because its latch has no reset, so after power-up with
+CLK idling low the comparator clock could sit high. The flow ends with no routing violation, a worst setup
+slack of 8.72 ns (the 10 ns bound on RST_N) and a worst hold slack of 0.11 ns, with a 5% derate at both
+corners, in about 2 CPU-minutes.
+
+## Registers assigned twice at one edge
+
+In the tester state the logic assigned track, track_n, mode and enable low and then high again at the same
+edge. Synthesis keeps the last assignment, but Icarus showed a pulse of zero width, which the model's top
+plates took for a sample (86 such events on the committed logic in the frame and tester testbenches). The
+sequencer now assigns each register once an edge, and a Yosys equivalence check against the earlier logic
+proved all 61 compared points equal. Every logic testbench now fails on an output event without a change.
+
+## Logic bench around the model
+
+The logic bench runs the model with ideal parameters around the logic on 525 frames: both ends of the range
+and over range, a quarter LSB either side of 57 thresholds of decisions 1 to 6, a reset in mid frame, the
+tester state in both signs followed by a normal frame, and 400 random inputs. Slips of the model were tried
+one at a time on scratch copies (kT/C counted twice, LA and HA noise swapped, the leak's sign, the leak read
+at the wrong voltage, R_on read at the plate, the common mode, the offset's sign), and each failed a test of
+`tests/test_model.py`. The planted logic fault (`tests/faults/weight_six_binary.patch`, decision 6 summed
+with weight 32) gave 433 failures, 279 of them from the model bench, and a copy that held this fault alone
+gave PASS on `signoff run signoff/suiva_sar.toml --only faults`.
