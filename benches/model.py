@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Converter model from block runs"""
 
+import functools
 import math
 import os
 import sys
@@ -29,8 +30,6 @@ HA_LAST = (2e-3, 0.125e-3)
 HA_FIRST = (4e-3, 0.25e-3)
 LA = (4e-3, 2e-3)
 
-
-
 # block run timing, s
 # The first track frame charges the boost capacitors after power-up; the second is the measured one.
 TRACK_FIRST = (0.1e-6, 0.6e-6)
@@ -40,6 +39,13 @@ RAMP = (1.35e-6, 2.65e-6)
 SWITCH_FIRST = 3.1e-6
 SWITCH_SPACING = 0.2e-6
 EDGE = 5e-9
+
+# Step limits of the block, leakage and window runs, each tried when gear stops on the one before.
+# A mismatch sample at tt stopped the block run with a timestep too small as the measured track
+# began, and passed at 5 ns.
+BLOCK_STEPS = ("20n", "5n", "2n")
+LEAK_STEPS = ("5n", "1n")
+WINDOW_STEPS = ("1n", "0.5n")
 
 # inputs: both plates charged from 0.5 V to 1.0 V for the top-plate capacitance, then every
 # capacitor of both arrays switched in turn, so the plates fall from 1 V to about 2 mV
@@ -77,26 +83,26 @@ def analog_front():
     return body
 
 
-def pulse_between(start, stop, low, high):
-    return f"pwl(0 {low} {start:.9g} {low} {start + EDGE:.9g} {high} {stop:.9g} {high} {stop + EDGE:.9g} {low})"
+def stepped(start, changes):
+    """Source value that starts at a level and moves to each (time, level) of changes over one edge."""
+    points = [(0.0, start)]
+    for time, level in changes:
+        points += [(time, points[-1][1]), (time + EDGE, level)]
+    return "pwl(" + " ".join(f"{time:.9g} {level:.9g}" for time, level in points) + ")"
 
 
 def switch_time(step):
     return SWITCH_FIRST + (step - 1) * SWITCH_SPACING
 
 
-def blocks_deck(header, netlist, vdd):
+def blocks_deck(header, netlist, vdd, max_step="20n"):
     """Sampling switches, both arrays and their drivers, with the comparator held in reset as their load."""
     steps = len(CAPACITORS_CU)
-    drivers = "\n".join(
-        f"VGP{step} SWP{step} 0 pwl(0 0 {switch_time(step):.9g} 0 {switch_time(step) + EDGE:.9g} {vdd})\n"
-        f"VGN{step} SWN{step} 0 pwl(0 0 {switch_time(step):.9g} 0 {switch_time(step) + EDGE:.9g} {vdd})"
-        for step in range(1, steps + 1))
-    source = (f"pwl(0 {START_V} {INPUT_STEP_AT:.9g} {START_V} {INPUT_STEP_AT + EDGE:.9g} {SAMPLED_V})")
-    track = pulse_between(*TRACK_FIRST, 0, vdd)[:-1] + f" {TRACK[0]:.9g} 0 {TRACK[0] + EDGE:.9g} {vdd} " \
-        f"{TRACK[1]:.9g} {vdd} {TRACK[1] + EDGE:.9g} 0)"
-    track_n = pulse_between(*TRACK_FIRST, vdd, 0)[:-1] + f" {TRACK[0]:.9g} {vdd} {TRACK[0] + EDGE:.9g} 0 " \
-        f"{TRACK[1]:.9g} 0 {TRACK[1] + EDGE:.9g} {vdd})"
+    drivers = "\n".join(f"VG{side}{step} SW{side}{step} 0 {stepped(0, [(switch_time(step), vdd)])}"
+                        for step in range(1, steps + 1) for side in "PN")
+    source = stepped(START_V, [(INPUT_STEP_AT, SAMPLED_V)])
+    track = stepped(0, [(TRACK_FIRST[0], vdd), (TRACK_FIRST[1], 0), (TRACK[0], vdd), (TRACK[1], 0)])
+    track_n = stepped(vdd, [(TRACK_FIRST[0], 0), (TRACK_FIRST[1], vdd), (TRACK[0], 0), (TRACK[1], vdd)])
     ramp = f"pwl(0 0 {RAMP[0]:.9g} 0 {RAMP[1]:.9g} 1)"
     measures = []
     for step in range(1, steps + 2):
@@ -148,7 +154,7 @@ VDROP outa ina -1m
 set num_threads=1
 option rshunt=1e12
 save v(topp) v(topn) i(vsp) i(vdrop)
-tran 5n {switch_time(steps + 1):.9g} 0 20n uic
+tran 5n {switch_time(steps + 1):.9g} 0 {max_step} uic
 let ron = abs(1m / i(vdrop))
 {chr(10).join(measures)}
 .endc
@@ -156,7 +162,7 @@ let ron = abs(1m / i(vdrop))
 """
 
 
-def leak_deck(header, netlist, vdd, levels):
+def leak_deck(header, netlist, vdd, levels, max_step="5n"):
     """Switches held open with plate and input at each level, the comparator in reset on the first two."""
     probes = []
     for index, level in enumerate(levels):
@@ -184,7 +190,7 @@ XCMP plate0 plate1 0 0 {" ".join(["0"] * trim.ARRAY_BITS)} cmpp cmpn VDDA 0 comp
 set num_threads=1
 option rshunt=1e12
 save {" ".join(f"i(vpl{index})" for index in range(len(levels)))}
-tran 5n 1u 0 5n uic
+tran 5n 1u 0 {max_step} uic
 {measures}
 .endc
 .end
@@ -215,7 +221,8 @@ def array_parameters(figures):
 
 def block_parameters(header, netlist, folder, vdd):
     """Array steps, top-plate capacitance and on-resistance table from one transient."""
-    return array_parameters(spice.run(blocks_deck(header, netlist, vdd), folder, "blocks"))
+    deck = functools.partial(blocks_deck, header, netlist, vdd)
+    return array_parameters(spice.run_stepped(deck, folder, "blocks", BLOCK_STEPS))
 
 
 # noise cases: HA at the last-step common mode, LA at the last LA common mode, V
@@ -223,7 +230,7 @@ NOISE_CASES = {"ha": (0.001, 0.49e-3), "la": (0.049, 1e-3)}
 NOISE_SWEEP = "dec 50 10k 200meg"
 
 
-def window_deck(header, netlist, vdd, word):
+def window_deck(header, netlist, vdd, word, max_step="1n"):
     """Clocked comparator deciding once in each noise case, for its integration window and trip level."""
     cycles = [(word, vid, common, mode) for mode, (common, vid) in NOISE_CASES.items()]
     measures = []
@@ -245,7 +252,7 @@ set num_threads=1
 option rshunt=1e12
 save v(clkc) v(xdut.set) v(xdut.rst) v(xdut.dn) v(xdut.lp) v(xdut.ln)
 * A 1 ns step limit keeps gear from damping the latch regeneration.
-tran 1n {stop:.9g} 0 1n
+tran 1n {stop:.9g} 0 {max_step}
 let decided = v(xdut.set) + v(xdut.rst)
 let latchmean = v(xdut.lp) + v(xdut.ln)
 {chr(10).join(measures)}
@@ -338,7 +345,8 @@ def comparator_noise(header, netlist, folder, vdd, word):
     """Input-referred noise estimate of each mode, sigma = sqrt(S_vin / (2 T_int)), first stage and latch."""
     names = [f"{quantity}_{mode}" for mode in NOISE_CASES
              for quantity in ("tclk", "tdecided", "vtrip", "tleave", "tend")]
-    window = spice.run(window_deck(header, netlist, vdd, word), folder, "window", names)
+    deck = functools.partial(window_deck, header, netlist, vdd, word)
+    window = spice.run_stepped(deck, folder, "window", WINDOW_STEPS, names)
     sigmas = {}
     for mode, (common, _) in NOISE_CASES.items():
         trip = window[f"vtrip_{mode}"]
@@ -401,7 +409,8 @@ def leak_rates(figures, c_top):
 
 def leak_parameters(header, netlist, folder, vdd, c_top):
     """Hold leakage of a plate at two levels, as the rate at which it lowers the plate."""
-    return leak_rates(spice.run(leak_deck(header, netlist, vdd, LEAK_LEVELS), folder, "leak"), c_top)
+    deck = functools.partial(leak_deck, header, netlist, vdd, LEAK_LEVELS)
+    return leak_rates(spice.run_stepped(deck, folder, "leak", LEAK_STEPS), c_top)
 
 
 def characterise(header, netlist, folder, vdd, seed):

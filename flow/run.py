@@ -290,7 +290,11 @@ def main():
         (work / name).write_text(text)
 
     # Run the flow to its final report
+    # The flow's make must run on its own: under an outer make -j it inherits the jobserver and
+    # runs its stages side by side, which its rules do not allow (a missing 2_1_floorplan.sdc).
     env = dict(os.environ, PLATFORM=PLATFORM, PDK=PLATFORM)
+    for variable in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+        env.pop(variable, None)
     command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={orfs}",
                "NUM_CORES=2", f"OR_SEED={SEED}"]
     command += [f"{variable}={work / name}" for variable, (name, _) in hooks.items()]

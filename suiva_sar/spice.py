@@ -74,6 +74,17 @@ def run(deck, folder, name, names=None):
     return parse_figures(run_log(deck, folder, name), names)
 
 
+def run_stepped(deck, folder, name, steps, names=None):
+    """Run deck(step) at each step limit of steps in turn until gear gets through; the last failure raises."""
+    for attempt, step in enumerate(steps):
+        try:
+            return run(deck(step), folder, name + f"_retry{attempt}" * bool(attempt), names)
+        except TimestepTooSmall:
+            if attempt == len(steps) - 1:
+                raise
+            print(f"{name}: timestep too small, rerun at a step limit of {steps[attempt + 1]}", flush=True)
+
+
 def held(levels, change_at, ramp=5e-9):
     """Source value that holds levels[c] through clock cycle c; change_at(c) is when cycle c's level starts."""
     if len(set(levels)) == 1:

@@ -98,3 +98,12 @@ def test_front_end_holds_the_blocks_without_the_logic():
     for instance in ("xsp", "xsn", "xcp", "xcn", "xdp1", "xdn10", "xcmp", "cwtopp"):
         assert f"\n{instance} " in f"\n{front}"
     assert ".subckt" not in front and ".ends" not in front
+
+
+def test_decks_take_the_step_limit_they_are_given():
+    tran = [line for line in bench.blocks_deck("h", "n", 1.2, "5n").splitlines() if line.startswith("tran ")]
+    assert tran == ["tran 5n 5.1e-06 0 5n uic"]
+    tran = [line for line in bench.leak_deck("h", "n", 1.2, (0.05, 0.95), "1n").splitlines() if line.startswith("tran ")]
+    assert tran == ["tran 5n 1u 0 1n uic"]
+    tran = [line for line in bench.window_deck("h", "n", 1.2, 256, "0.5n").splitlines() if line.startswith("tran ")]
+    assert len(tran) == 1 and tran[0].endswith(" 0 0.5n")

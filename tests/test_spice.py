@@ -22,3 +22,14 @@ def test_held_levels_in_the_other_order():
 def test_held_rejects_no_levels():
     with pytest.raises(IndexError):
         spice.held([], lambda cycle: cycle * 1e-6)
+
+
+def test_stalled_run_is_taken_again_at_the_next_step(tmp_path, capsys):
+    def deck(step):
+        stall = 'echo "doAnalyses: TRAN:  Timestep too small; time = 1e-06"\n' if step != "1n" else ""
+        return f"* stepped\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n{stall}echo \"level = 1.5\"\n.endc\n.end\n"
+
+    assert spice.run_stepped(deck, tmp_path, "stepped", ("20n", "5n", "1n"), ["level"]) == {"level": 1.5}
+    assert "rerun at a step limit of 1n" in capsys.readouterr().out
+    with pytest.raises(spice.TimestepTooSmall):
+        spice.run_stepped(deck, tmp_path, "stepped", ("20n", "5n"))

@@ -588,3 +588,20 @@ at the wrong voltage, R_on read at the plate, the common mode, the offset's sign
 `tests/test_model.py`. The planted logic fault (`tests/faults/weight_six_binary.patch`, decision 6 summed
 with weight 32) gave 433 failures, 279 of them from the model bench, and a copy that held this fault alone
 gave PASS on `signoff run signoff/suiva_sar.toml --only faults`.
+
+## Flow under an outer make
+
+The flow ran alone through `signoff sim`, but in CI, where `make -j2 check` starts the sign-off, ORFS's make
+inherited the jobserver, ran its stages side by side and stopped on a missing `2_1_floorplan.sdc`, so every
+flow row was left without a value (`.ci/run` on a clean clone of 5540fd2). `flow/run.py` now removes the outer
+make's variables before it starts ORFS, and a run under `make -j2` ended with the same four figures.
+
+## Block run stopped on a timestep too small
+
+In the same CI run the model bench of tt sample 6 stopped in its block run with a timestep too small on the
+input node at 1.2018 us, as the measured track began, so `sndr` had no value for that sample. The same deck
+passed at a 5 ns step limit. The block, leakage and window runs of the model bench now take the next shorter
+step limit when gear stops (20, 5 and 2 ns for the block run), as the comparator runs already did; sample 6
+then passed at 5 ns (`signoff sim signoff/suiva_sar.toml model --corner tt --samples 6`).
+A first cut of that retry passed its step limit under the name of a loop variable of the deck writer, so every
+block run got a limit of 11 s and stopped at once; a test now checks the transient line of each deck.
