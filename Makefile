@@ -118,8 +118,9 @@ linearity: rtl extracted
 
 # comparator offset and noise over mismatch, from a sign-off run folder
 SHEET_RUNS ?= build/signoff/suiva_sar
+SHEET_RUN_NAME ?=
 mismatch-plot:
-	$(PYTHON) tools/datasheet.py mismatch $(SHEET_RUNS)
+	$(PYTHON) tools/datasheet.py mismatch $(SHEET_RUNS) $(if $(SHEET_RUN_NAME),--run-name "$(SHEET_RUN_NAME)")
 
 # trimmed offset at 0 C and 70 C with each sample's code found at 27 C, tt, outside CI
 drift: rtl extracted

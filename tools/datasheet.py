@@ -421,7 +421,8 @@ def mismatch(arguments):
         axes.legend(fontsize=7)
         axes.title.set_fontsize(9)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(plt, figure, arguments.doc / "mismatch.png", f"sign-off run {relative(runs)}, trim and model benches")
+    run = f"{arguments.run_name} ({relative(runs)})" if arguments.run_name else relative(runs)
+    save(plt, figure, arguments.doc / "mismatch.png", f"sign-off run {run}, trim and model benches")
 
 
 def main():
@@ -436,6 +437,7 @@ def main():
     step.add_argument("--work", default=ROOT / "build" / "linearity" / "model", help="folder of the model runs")
     step = steps.add_parser("mismatch", help="offset and noise plot from a signoff run folder")
     step.add_argument("signoff", help="signoff output folder holding trim and model bench runs")
+    step.add_argument("--run-name", help="name of the run on the plot, for example 'CI 3987c93'")
     arguments = parser.parse_args()
 
     started = time.monotonic()

@@ -28,6 +28,10 @@ NETLISTS = {
 }
 
 
+# rows whose figure compares two netlists
+ROW_NETLISTS = {"model_agrees": "converter, comparator extracted, against the model"}
+
+
 def rows_by_about():
     rows = {}
     for path in CONFIGS:
@@ -55,7 +59,7 @@ def table(run_folder, run_name):
         name, bench = rows[about]
         status = status.replace(" on the schematic", "")
         out.append(f"| `{name}` | {about} | {limit} | {worst or '-'} | {unit} | {where or '-'} | {status} "
-                   f"| {NETLISTS[bench]} | {run_name} |")
+                   f"| {ROW_NETLISTS.get(name, NETLISTS[bench])} | {run_name} |")
     return "\n".join(out)
 
 

@@ -605,3 +605,31 @@ step limit when gear stops (20, 5 and 2 ns for the block run), as the comparator
 then passed at 5 ns (`signoff sim signoff/suiva_sar.toml model --corner tt --samples 6`).
 A first cut of that retry passed its step limit under the name of a loop variable of the deck writer, so every
 block run got a limit of 11 s and stopped at once; a test now checks the transient line of each deck.
+
+## Rows still open, with their attempts
+
+Each row below is listed in `signoff/pending` and printed by every sign-off with its figure. The figures are
+those of CI ce114a1.
+
+| Row | Best figure | Attempts recorded above |
+|---|---|---|
+| `trim_reach` (specification, 30 mV) | 22.1 mV at ss_cold, 28.0 mV at tt, 33.3 mV at ff_hot | the table on the schematic (29.7 mV at ss_cold), the same table on the extracted core (19.0 mV), and the array model refitted on the extracted core with the codes spread over the whole array (22.5 mV nominal), under "Trim step and reach budgets do not close together" and "Trim reach lost to the extracted Di wiring" |
+| `trim_forced_residual` (project, 1.5 mV) | 7.5 mV at ss_cold, 2.0 mV at tt, 1.1 mV at ff_hot | follows the reach: with 30 mV forced the search runs off the end of the table |
+| `noise_mode_ratio` (project, 0.55) | 0.568 to 0.616 on the extracted core, 0.500 to 0.532 on the schematic | four on the schematic under "HA did not halve the noise", three on the extracted core under "HA over LA noise and the HA decision on the extracted core" |
+| `comparator_power` (project, 250 nW) | 750 nW at tt | two ways to stop the tail after the decision, both removed, under "Stopping the tail after the decision"; no third |
+
+The trim reach and the step budget pull against each other with five pins. The trim slope K grows about 1.45
+times from ss_cold to ff_hot, so 30 mV of reach at ss_cold puts about 87 mV between the end codes at ff_hot.
+Over 31 steps that is 2.8 mV a step on average, already the project's largest step, and the logarithmic array
+makes the steps unequal, so the residual of the search at ff_hot would pass the 1.5 mV of `offset_trimmed`.
+A larger array or a smaller fixed Di capacitance raises the reach at every corner alike, and neither is built.
+
+## CI time with the model bench
+
+`.ci/run` on a clean clone of ce114a1, with an empty HOME and eight cores, ended SIGNOFF OPEN with only the
+rows of `signoff/pending` open and all four faults caught, and SIGNOFF PASS on the drawn core's
+configuration, in 23.3 minutes of wall time and 159.2 CPU-minutes (`time`: 157.4 user, 1.7 system), the unit
+tests taking 6.6 minutes beside the sign-off. The 63 model runs took 43 minutes of run time in all (41 s
+each, one of them rerun at 5 ns in its block run), the trim bench 62 minutes (91 in CI 3987c93, before the
+5 ns step limit), dc_codes 21 minutes and the flow 1.7 minutes. On a 2-core machine the whole CI takes about
+80 minutes.
