@@ -633,3 +633,15 @@ tests taking 6.6 minutes beside the sign-off. The 63 model runs took 43 minutes 
 each, one of them rerun at 5 ns in its block run), the trim bench 62 minutes (91 in CI 3987c93, before the
 5 ns step limit), dc_codes 21 minutes and the flow 1.7 minutes. On a 2-core machine the whole CI takes about
 80 minutes.
+
+## Linearity and spectrum on the model
+
+`make linearity` on the tree of 5540fd2 ran the model bench on the nominal circuit at the three corners (81 s
+on two cores) and then the model on a ramp of 16712 conversions (16 a code) and a sine of 8192 conversions at
+each corner (69 s). DNL was -0.19 to +0.13 LSB at tt and ss_cold and -0.37 to +0.19 LSB at ff_hot, INL at most
+0.33 LSB, no code was missing, SNDR 61.49, 61.51 and 61.05 dB and SFDR 83.1, 84.4 and 74.3 dBc; the table is
+in the datasheet. The model bench's own 1024-point SNDR of the same runs was within 0.22 dB of these. With the
+ideal parameters the same steps gave DNL 0 to +0.06 LSB and 61.53 dB, against 61.51 dB for an ideal 10-bit
+converter at -0.45 dBFS. No run failed. A garbled, missing or incomplete parameter file, a bench log without
+its SNDR, a model run that stops and a missing table marker each stopped the script with a message (runs by
+hand on copies); these cases are not committed tests.
