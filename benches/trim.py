@@ -125,18 +125,16 @@ class Bench:
         names = [f"cycle{cycle}" for cycle in range(len(cycles))]
         measures = "\n".join(f"meas tran {name} find v(outp) at={read_time(cycle):.9g}"
                              for cycle, name in enumerate(names))
-        for attempt, step in enumerate(self.steps):
-            deck = (f"{circuit}\n.control\nset num_threads=1\noption rshunt=1e12\nsave v(outp)\n"
+
+        def deck(step):
+            return (f"{circuit}\n.control\nset num_threads=1\noption rshunt=1e12\nsave v(outp)\n"
                     f"tran {TIMESTEP} {read_time(len(cycles) - 1) + 20e-9:.9g} 0 {step}\n{measures}\n.endc\n.end\n")
-            try:
-                log = spice.run_log(deck, self.folder, f"trim{self.runs:02d}" + f"_retry{attempt}" * bool(attempt))
-                figures = spice.parse_figures(log, names)
-                return [comparator.decision_bit(figures[name], self.vdd) for name in names]
-            except (spice.TimestepTooSmall, comparator.Undecided) as error:
-                if attempt == len(self.steps) - 1:
-                    raise
-                print(f"ngspice run {self.runs}: {error}, rerun at a step limit of {self.steps[attempt + 1]}",
-                      flush=True)
+
+        def read(figures):
+            return [comparator.decision_bit(figures[name], self.vdd) for name in names]
+
+        return spice.run_stepped(deck, self.folder, f"trim{self.runs:02d}", self.steps, names, read=read,
+                                 retry=(spice.TimestepTooSmall, comparator.Undecided))
 
     def votes(self, code, votes, forced=0.0):
         """Decisions at zero input (plus a forced offset) with the code's shifted word, trim common mode, HA."""

@@ -140,6 +140,16 @@ def ideal_parameters(vref=1.0, seed=1):
     return parameters
 
 
+def stdcell_models():
+    """Return the kit's Verilog models of the standard cells, which the logic places by name."""
+    if not os.environ.get("PDK_ROOT"):
+        raise ModelError("PDK_ROOT is not set, so the kit's cell models cannot be found")
+    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v"
+    if not path.is_file():
+        raise ModelError(f"no cell models at {path}")
+    return path
+
+
 def compile_model(folder):
     """Compile the model and its testbench with the project's logic, and return the image."""
     folder = Path(folder)
@@ -147,14 +157,9 @@ def compile_model(folder):
     image = folder / "sar_model.vvp"
 
     # Read the kit's cell models as a library, for the cells that the logic places by name
-    if not os.environ.get("PDK_ROOT"):
-        raise ModelError("PDK_ROOT is not set, so the kit's cell models cannot be found")
-    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v"
-    if not stdcells.is_file():
-        raise ModelError(f"no cell models at {stdcells}")
-
     command = ["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-s", "sar_model_tb", "-o", str(image),
-               "-l", str(stdcells), str(ROOT / "rtl" / "sar_logic.sv")] + [str(MODEL / name) for name in SOURCES]
+               "-l", str(stdcell_models()), str(ROOT / "rtl" / "sar_logic.sv")]
+    command += [str(MODEL / name) for name in SOURCES]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not image.exists():
         raise ModelError(f"iverilog failed on the model:\n{result.stdout}{result.stderr}")

@@ -74,15 +74,20 @@ def run(deck, folder, name, names=None):
     return parse_figures(run_log(deck, folder, name), names)
 
 
-def run_stepped(deck, folder, name, steps, names=None):
-    """Run deck(step) at each step limit of steps in turn until gear gets through; the last failure raises."""
+def run_stepped(deck, folder, name, steps, names=None, read=None, retry=(TimestepTooSmall,)):
+    """Run deck(step) at each step limit of steps in turn until a run gets through; the last failure raises.
+
+    read, where given, turns the run's figures into the result, and an error of a class in retry that
+    it raises also sends the run to the next step limit.
+    """
     for attempt, step in enumerate(steps):
         try:
-            return run(deck(step), folder, name + f"_retry{attempt}" * bool(attempt), names)
-        except TimestepTooSmall:
+            figures = run(deck(step), folder, name + f"_retry{attempt}" * bool(attempt), names)
+            return read(figures) if read else figures
+        except retry as error:
             if attempt == len(steps) - 1:
                 raise
-            print(f"{name}: timestep too small, rerun at a step limit of {steps[attempt + 1]}", flush=True)
+            print(f"{name}: {error}, rerun at a step limit of {steps[attempt + 1]}", flush=True)
 
 
 def held(levels, change_at, ramp=5e-9):

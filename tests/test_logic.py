@@ -331,7 +331,7 @@ def cosim_deck(folder, source=RTL / "sar_logic.sv", wrapper_swap=None, image=Tru
     (folder / "spice").mkdir()
     if image:
         subprocess.run(["iverilog", "-g2012", "-I", str(RTL), "-o", str(folder / "build" / "rtl" / "sar_logic.vvp"),
-                        "-l", str(benches.stdcell_models()), str(source)], check=True, capture_output=True, text=True)
+                        "-l", str(benches.model.stdcell_models()), str(source)], check=True, capture_output=True, text=True)
     wrapper = (ROOT / "spice" / "sar_logic_io.sp").read_text()
     if wrapper_swap:
         old, new = wrapper_swap

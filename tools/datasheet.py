@@ -42,7 +42,8 @@ SINE_AMPLITUDE_V = 0.95
 
 FIGURES_FILE = "figures.json"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
-WHERE = re.compile(r"^([a-z][a-z0-9]*(?:_[a-z][a-z0-9]*)*?)(?:_sample_([0-9]+))?$")
+# a run folder: corner, a temperature of --at where one was set, and the sample
+WHERE = re.compile(r"^([a-z][a-z0-9]*(?:_[a-z][a-z0-9]*)*?(?:_temp_-?[0-9.]+)?)(?:_sample_([0-9]+))?$")
 
 
 class DatasheetError(RuntimeError):

@@ -3,28 +3,23 @@
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
+import datasheet
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/suiva_sar.toml"
-WHERE = re.compile(r"^tt(?:_temp_[-\d.]+)?(?:_sample_(\d+))?$")
 
 
 def figures(run, name):
-    """{seed: value} of one figure over the trim runs of a signoff sim folder."""
-    values = {}
-    for log in sorted((run / "spec" / "trim").glob("*/command.log")):
-        where = WHERE.match(log.parent.name)
-        found = re.findall(rf"^{name} = (-?[\d.]+(?:e-?\d+)?)$", log.read_text(), re.M)
-        if not where or len(found) != 1:
-            raise SystemExit(f"{log}: no single {name}")
-        values[int(where[1] or 0)] = float(found[0])
-    if not values:
-        raise SystemExit(f"{run}: no trim runs")
-    return values
+    """{seed: value} of one figure over the trim runs of a signoff sim folder, seed 0 nominal."""
+    try:
+        runs = datasheet.bench_runs(run, "trim", (name,))
+    except datasheet.DatasheetError as error:
+        raise SystemExit(str(error)) from None
+    return {sample: values[name] for (_, sample), values in runs.items()}
 
 
 def simulate(out, samples, jobs, temperature=None, codes=None):

@@ -37,22 +37,12 @@ def write_model_parameters(workdir):
     return model.write_parameters(workdir / "model_ideal.params", model.ideal_parameters())
 
 
-def stdcell_models():
-    """Return the kit's Verilog models of the standard cells, which the logic places by name."""
-    if not os.environ.get("PDK_ROOT"):
-        raise RuntimeError("PDK_ROOT is not set, so the kit's cell models cannot be found")
-    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v"
-    if not path.is_file():
-        raise RuntimeError(f"no cell models at {path}")
-    return path
-
-
 def build(bench, workdir, source=RTL / "sar_logic.sv", include=RTL):
     """Compile one testbench with the logic and return the vvp file."""
     output = workdir / f"{bench}.vvp"
     analog = [str(model.MODEL / name) for name in model.ANALOG_SOURCES] if bench == "tb_model" else []
     command = ["iverilog", "-g2012", "-Wall", "-I", str(include), "-I", str(RTL / "tb"), "-o", str(output),
-               "-l", str(stdcell_models()), str(source)] + analog + [str(RTL / "tb" / f"{bench}.sv")]
+               "-l", str(model.stdcell_models()), str(source)] + analog + [str(RTL / "tb" / f"{bench}.sv")]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"iverilog failed on {bench}:\n{result.stdout}{result.stderr}")
