@@ -51,8 +51,10 @@ trim-sweep: rtl extracted
 # comparator core layout from the kit's PCells, its own rule checks and its picture
 layout: build/gds/comparator.gds
 
+# Each build gets its own temporary folder, because the kit's PCell loader writes, imports and
+# deletes its module copies there, and two builds side by side in one folder break each other.
 build/gds/comparator.gds: layout/comparator.py
-	$(KLAYOUT_PYTHON) layout/comparator.py $@
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_PYTHON) layout/comparator.py $@; status=$$?; rm -rf "$$tmp"; exit $$status
 
 # extracted core, parallel fingers merged into multi-finger devices
 # Magic gives every trim finger its own device, which made the benches ten to twenty times slower.

@@ -631,8 +631,13 @@ def build(rows=ROWS, output=OUTPUT):
     print(f"comparator: {bbox.width():.1f} x {bbox.height():.1f} um, "
           f"{sum(len(row.devices()) for row in placed)} PCells, {len(channels)} channels, "
           f"{sum(len(x) for x in columns.values())} spines")
+    # write without timestamps, so that every build of the same script gives the same bytes
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
-    d.layout.write(output)
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    partial = f"{output}.{os.getpid()}.part"
+    d.layout.write(partial, options)
+    os.replace(partial, output)
     print("wrote", output)
     return d
 
