@@ -10,6 +10,16 @@ sys.path[:0] = [PDK_PYTHON, PDK_PYTHON + "/pycell4klayout-api/source/python"]
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
+# trim array geometry, w and l in um: the one cell of bits 4 to 8 (1 to 16 copies) and the own
+# fingers of bits 0 to 3, each bit's HA part five times its Di part
+TRIM_CELL = (0.4, 0.865)
+TRIM_FINGER = {0: (0.15, 0.2), 1: (0.15, 0.33), 2: (0.15, 0.6), 3: (0.3, 0.6)}
+HA_PARTS = 5
+
+# trim word drivers by bit, w and l
+TRIM_DRIVER = {0: (0.15, 0.52), 1: (0.15, 0.52), 2: (0.15, 0.52), 3: (0.15, 0.26), 4: (0.15, 0.13),
+               5: (0.3, 0.13), 6: (0.6, 0.13), 7: (1.2, 0.13), 8: (2.4, 0.13)}
+
 # devices of spice/comparator.sp: PCell, w, l, ng, drain, gate, source (bulk is the well or substrate)
 DEVICES = {
     "XCKN1": ("nmos", 0.5, 0.13, 1, "CLKB", "CLKC", "VSS"),
@@ -62,26 +72,17 @@ DEVICES = {
     "XSN4": ("nmos", 0.3, 0.13, 1, "OUTN", "OUTP", "VSS"),
 }
 
-# trim word drivers and trim parts, by bit: driver w and l, part l
-TRIM_DRIVER = {0: (0.15, 0.52), 1: (0.15, 0.52), 2: (0.15, 0.52), 3: (0.15, 0.26), 4: (0.15, 0.13),
-               5: (0.3, 0.13), 6: (0.6, 0.13), 7: (1.2, 0.13), 8: (2.4, 0.13)}
-TRIM_LENGTH = {0: 0.18, 1: 0.28}
-TRIM_FINGERS = {bit: 1 if bit < 2 else 2 ** (bit - 2) for bit in range(9)}
-FINGER_WIDTH = 0.15
-UNIT_LENGTH = 0.5
-HA_PARTS = 5
-
 for bit in range(9):
     w, l = TRIM_DRIVER[bit]
     DEVICES[f"XWN{bit}"] = ("nmos", w, l, 1, f"TWB{bit}", f"TW{bit}", "VSS")
     DEVICES[f"XWP{bit}"] = ("pmos", w, l, 1, f"TWB{bit}", f"TW{bit}", "VDDA")
     DEVICES[f"XVN{bit}"] = ("nmos", w, l, 1, f"TWI{bit}", f"TWB{bit}", "VSS")
     DEVICES[f"XVP{bit}"] = ("pmos", w, l, 1, f"TWI{bit}", f"TWB{bit}", "VDDA")
-    fingers = TRIM_FINGERS[bit]
-    l = TRIM_LENGTH.get(bit, UNIT_LENGTH)
+    width, l = TRIM_FINGER.get(bit, TRIM_CELL)
+    fingers = 1 if bit < 4 else 2 ** (bit - 4)
     for side, word, node, ha in (("P", "TWB", "DP", "HP"), ("N", "TWI", "DN", "HN")):
-        DEVICES[f"XA{side}{bit}"] = ("pmos", FINGER_WIDTH * fingers, l, fingers, f"{word}{bit}", node, f"{word}{bit}")
-        DEVICES[f"XB{side}{bit}"] = ("pmos", FINGER_WIDTH * fingers * HA_PARTS, l, fingers * HA_PARTS,
+        DEVICES[f"XA{side}{bit}"] = ("pmos", width * fingers, l, fingers, f"{word}{bit}", node, f"{word}{bit}")
+        DEVICES[f"XB{side}{bit}"] = ("pmos", width * fingers * HA_PARTS, l, fingers * HA_PARTS,
                                      f"{word}{bit}", ha, f"{word}{bit}")
 
 PORTS = ["INP", "INN", "CLKC", "MODE"] + [f"TW{bit}" for bit in range(9)] + ["OUTP", "OUTN", "VDDA", "VSS"]
@@ -94,7 +95,10 @@ TWINS = dict(LEFT)
 TWINS.update({value: key for key, value in LEFT.items()})
 
 # Di and the HA nodes rise on spines beside the axis, so both sides have equal and short straps.
-CENTRAL = {"DP": -2.1, "DN": 2.1, "HP": -0.7, "HN": 0.7}
+# Di, the inputs and the HA nodes rise on spines beside the axis, so both sides have equal and short
+# straps. DP and DN are the innermost pair, since their coupling carries no current, and the
+# columns out to one beyond the HA spines are kept free of other nets.
+CENTRAL = {"DP": -0.7, "DN": 0.7, "INP": -2.1, "INN": 2.1, "HP": -4.9, "HN": 4.9}
 
 # Di, the HA nodes and the inputs keep an empty track from each other and from the clocks,
 # the mode and the trim word where they run side by side
@@ -124,27 +128,37 @@ def mirrored(part, bits):
     return [(f"X{part}P{bit}", f"X{part}N{bit}") for bit in bits]
 
 
+def piece(part, bit, index, count):
+    return (f"X{part}P{bit}/{index}:{count}", f"X{part}N{bit}/{index}:{count}")
+
+
 # Rows from the bottom, each a kind and its (left, right) pairs from the axis outward, the right one
 # mirrored. A name alone is centred, "NAME/k:n" is piece k of n and "dummy" a shorted pair finger.
-# The parts on Di sit next to the core and the HA parts below them. Only bit 8 of the Di parts
-# is crossed, because crossing bit 7 as well added 17 fF of DP to DN coupling.
+# The trim array sits right below the pair, its Di parts in the two rows next to the pair and the HA
+# parts below them, so the Di spines pass no other row. Bit 8 is split in two pieces a side, one in
+# each Di row next to the axis. No bit is crossed, because a crossed piece needs a second track across
+# the axis (2 fF more of DP wiring to the well), while each side's trim parts on one gate bar need none.
 ROWS = [("n", [(f"XWN{bit}", f"XVN{bit}") for bit in range(9)])]
-ROWS += [("p", pairs) for pairs in crossed([("B", 8)], 8) + crossed([("B", 7)], 4)]
-ROWS.append(("p", mirrored("B", [6])))
-ROWS.append(("p", mirrored("B", [5, 4, 3, 2, 1, 0])))
-low, high = crossed([("A", 8)], 4)
-ROWS.append(("p", low + mirrored("A", [7])))
-ROWS.append(("p", high + mirrored("A", [6, 5, 4, 3, 2, 1, 0])))
 ROWS.append(("p", [(f"XWP{bit}", f"XVP{bit}") for bit in range(9)]))
+ROWS.append(("p", mirrored("B", [6])))
+ROWS.append(("p", [piece("B", 7, 1, 2)] + mirrored("B", [0])))
+ROWS.append(("p", [piece("B", 7, 0, 2)] + mirrored("B", [1])))
+ROWS.append(("p", [piece("B", 8, 4, 5)] + mirrored("B", [2])))
+ROWS.append(("p", [piece("B", 8, 3, 5)] + mirrored("B", [3])))
+ROWS.append(("p", [piece("B", 8, 2, 5)] + mirrored("B", [4])))
+ROWS.append(("p", [piece("B", 8, 1, 5), piece("B", 5, 1, 2)]))
+ROWS.append(("p", [piece("B", 8, 0, 5), piece("B", 5, 0, 2)]))
+ROWS.append(("n", [("XRSP", "XRSN"), ("XSHP", "XSHN"), ("XLIP", "XLIN")]))
+ROWS.append(("p", [piece("A", 8, 0, 2)] + mirrored("A", [6, 5, 4, 1, 0])))
+ROWS.append(("p", [piece("A", 8, 1, 2)] + mirrored("A", [7, 3, 2])))
+ROWS.append(("pair", [("XINP/0:2", "XINN/0:2"), ("dummy", "dummy")]))
+ROWS.append(("pair", [("XINN/1:2", "XINP/1:2"), ("dummy", "dummy")]))
+ROWS.append(("cap", [("XCMP/0:2", "XCMN/0:2"), ("XCMN/1:2", "XCMP/1:2")]))
+ROWS.append(("n", [("XSMP", "XSMN"), ("XLNP", "XLNN"), ("XOIN", "XOIP"), ("XSP3", "XSN3"), ("XSP4", "XSN4"),
+                   ("XCKN1", "XMDN1"), ("XCKN2", "XMDN2")]))
 ROWS.append(("p", ["XTSW", "XTMS", "XTAIL", "XTHA", ("XKSP", "XKSN"), ("XKHP", "XKHN")]))
 ROWS.append(("p", [("XLPP", "XLPN"), ("XLRP", "XLRN"), ("XKP", "XKN"), ("XOPN", "XOPP"),
                    ("XSP1", "XSN1"), ("XSP2", "XSN2"), ("XCKP1", "XMDP1"), ("XCKP2", "XMDP2")]))
-ROWS.append(("pair", [("XINP/0:2", "XINN/0:2"), ("dummy", "dummy")]))
-ROWS.append(("pair", [("XINN/1:2", "XINP/1:2"), ("dummy", "dummy")]))
-ROWS.append(("n", [("XRSP", "XRSN"), ("XSHP", "XSHN"), ("XSMP", "XSMN"), ("XLIP", "XLIN"), ("XLNP", "XLNN"),
-                   ("XOIN", "XOIP"), ("XSP3", "XSN3"), ("XSP4", "XSN4"), ("XCKN1", "XMDN1"),
-                   ("XCKN2", "XMDN2")]))
-ROWS.append(("cap", [("XCMP/0:2", "XCMN/0:2"), ("XCMN/1:2", "XCMP/1:2")]))
 
 OUTPUT = "build/gds/comparator.gds"
 
@@ -228,6 +242,16 @@ class Drawing:
         return sorted(boxes, key=lambda b: (b.left, b.bottom))
 
 
+def gate_contact(d, net, x, bottom, terminals):
+    """Poly pad, contact and Metal1 pad below a gate bar, with its terminal."""
+    d.box("GatPoly", x - 0.2, bottom - 0.6, x + 0.2, bottom - 0.25)
+    gy = bottom - 0.425
+    d.square("Cont", x, gy, 0.16)
+    d.box("Metal1", x - 0.2, bottom - 0.6, x + 0.2, bottom - 0.25)
+    d.square("Via1", x, gy, VIA)
+    terminals.append((net, x, gy, -1))
+
+
 class Device:
     """One PCell and its terminals (net, x, y, direction), direction -1 to the channel below, +1 above."""
 
@@ -235,6 +259,7 @@ class Device:
         self.drawing = drawing
         self.terminals = []
         self.upward = True
+        self.bar = None
         if entry == "dummy":
             self.name, self.kind = "dummy", "pmos"
             _, w, l, ng, *_ = DEVICES["XINP"]
@@ -281,21 +306,33 @@ class Device:
 
         # gate bar and contact below the active area
         left, right = min(b.left for b in fingers), max(b.right for b in fingers)
-        middle = snap((left + right) / 2)
-        left, right = min(left, middle - 0.2), max(right, middle + 0.2)
-        for finger in fingers:
-            d.box("GatPoly", finger.left, bottom - 0.25, finger.right, finger.bottom + 0.01)
-        d.box("GatPoly", left, bottom - 0.43, right, bottom - 0.25)
-        d.box("GatPoly", middle - 0.2, bottom - 0.6, middle + 0.2, bottom - 0.25)
-        gy = bottom - 0.425
-        d.square("Cont", middle, gy, 0.16)
-        d.box("Metal1", middle - 0.2, bottom - 0.6, middle + 0.2, bottom - 0.25)
-        d.square("Via1", middle, gy, VIA)
-        self.terminals.append((gate, middle, gy, -1))
+        if self.name[:2] in ("XA", "XB"):
+            # The row joins the bars of a side's trim parts and contacts them once. The bar meets the
+            # fingers' own end caps, 0.08 um from the active area, to keep the gate poly on the well short.
+            self.bar = (left, right, bottom)
+            d.box("GatPoly", left, bottom - 0.26, right, bottom - 0.08)
+        else:
+            for finger in fingers:
+                d.box("GatPoly", finger.left, bottom - 0.25, finger.right, finger.bottom + 0.01)
+            middle = snap((left + right) / 2)
+            left, right = min(left, middle - 0.2), max(right, middle + 0.2)
+            d.box("GatPoly", left, bottom - 0.43, right, bottom - 0.25)
+            gate_contact(d, gate, middle, bottom, self.terminals)
 
         # source and drain straps above, one bar where every strip is one net
         nets = [source if k % 2 == 0 else drain for k in range(len(strips))]
         vy = top + 0.25
+        if self.bar is not None:
+            # The strap clears the end caps of the fingers, because Metal1 over the poly would add
+            # trim word to Di capacitance.
+            low = max(b.top for b in fingers) + 0.12
+            for strip in strips:
+                d.box("Metal1", strip.left, strip.top - 0.1, strip.right, low + 0.01)
+            d.box("Metal1", strips[0].left, low, strips[-1].right, low + 0.3)
+            middle = snap((strips[0].left + strips[-1].right) / 2)
+            d.square("Via1", middle, low + 0.15, VIA)
+            self.terminals.append((nets[0], middle, low + 0.15, 1))
+            return
         if len(set(nets)) == 1 and len(strips) > 2:
             d.box("Metal1", strips[0].left, top - 0.1, strips[-1].right, top + 0.45)
             middle = strips[len(strips) // 2].center().x
@@ -338,6 +375,7 @@ class Device:
 class Row:
     def __init__(self, drawing, number, kind, entries):
         self.number, self.kind = number, kind
+        self.terminals_joined = []
         self.cell = drawing.layout.create_cell(f"row{number}")
         drawing.target = self.cell
         self.centre = [Device(drawing, e) for e in entries if isinstance(e, str)]
@@ -364,14 +402,35 @@ class Row:
                 right.draw(snap(edge), 0.0, True)
                 edge += max(left.width, right.width) + GAP
         self.half = snap(edge)
+        for side in (0, 1):
+            self.join_bars(drawing, [pair[side] for pair in self.pairs], 1 if side else -1)
         drawing.target = drawing.top
         box = self.cell.dbbox()
         self.low, self.high = box.bottom, box.top
-        self.terminals = [t for dev in self.devices() for t in dev.terminals]
+        self.terminals = [t for dev in self.devices() for t in dev.terminals] + self.terminals_joined
         print(f"row {number}: {kind}, {len(self.devices())} devices, {2 * self.half:.1f} um wide")
 
     def devices(self):
         return self.centre + [dev for pair in self.pairs for dev in pair]
+
+    def join_bars(self, d, devices, sign):
+        """One gate bar under each run of a side's trim parts on one net, contacted nearest its spine."""
+        runs = []
+        for dev in devices:
+            if dev.bar is None:
+                runs.append(None)
+            elif runs and runs[-1] and runs[-1][0] == dev.nets[1]:
+                runs[-1][1].append(dev.bar)
+            else:
+                runs.append((dev.nets[1], [dev.bar]))
+        for run in filter(None, runs):
+            net, bars = run
+            left, right = min(b[0] for b in bars), max(b[1] for b in bars)
+            bottom = min(b[2] for b in bars)
+            spine = CENTRAL.get(net, sign * 0.0)
+            x = snap(min(max(spine, left + 0.2), right - 0.2))
+            d.box("GatPoly", left, bottom - 0.26, right, bottom - 0.08)
+            gate_contact(d, net, x, bottom, self.terminals_joined)
 
 
 class Channel:
@@ -461,13 +520,12 @@ def build(rows=ROWS, output=OUTPUT):
         occupied.setdefault(column, []).append(reach[net])
         columns.setdefault(net, []).append(snap(column * SPINE_PITCH))
 
-    # The columns around the axis are kept for Di and the HA nodes over the whole height.
     columns = {}
     for net, x in CENTRAL.items():
         if net in reach:
             take(round(x / SPINE_PITCH), net)
-    centre = max(round(abs(x) / SPINE_PITCH) for x in CENTRAL.values()) + 1
-    for column in range(-centre, centre + 1):
+    outer = max(round(abs(x) / SPINE_PITCH) for x in CENTRAL.values()) + 1
+    for column in range(-outer, outer + 1):
         occupied.setdefault(column, []).append((0, len(channels)))
     for k, row in enumerate(placed):
         if row.kind == "cap":
