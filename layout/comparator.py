@@ -134,6 +134,8 @@ def piece(part, bit, index, count):
 
 # Rows from the bottom, each a kind and its (left, right) pairs from the axis outward, the right one
 # mirrored. A name alone is centred, "NAME/k:n" is piece k of n and "dummy" a shorted pair finger.
+# The first pair row is flipped and the second has no tap of its own, so both share one gate channel
+# and the inputs need no spine across the pair.
 # The trim array sits right below the pair, its Di parts in the two rows next to the pair and the HA
 # parts below them, so the Di spines pass no other row. Bit 8 is split in two pieces a side, one in
 # each Di row next to the axis. No bit is crossed, because a crossed piece needs a second track across
@@ -151,8 +153,8 @@ ROWS.append(("p", [piece("B", 8, 0, 5), piece("B", 5, 0, 2)]))
 ROWS.append(("n", [("XRSP", "XRSN"), ("XSHP", "XSHN"), ("XLIP", "XLIN")]))
 ROWS.append(("p", [piece("A", 8, 0, 2)] + mirrored("A", [6, 5, 4, 1, 0])))
 ROWS.append(("p", [piece("A", 8, 1, 2)] + mirrored("A", [7, 3, 2])))
-ROWS.append(("pair", [("XINP/0:2", "XINN/0:2"), ("dummy", "dummy")]))
-ROWS.append(("pair", [("XINN/1:2", "XINP/1:2"), ("dummy", "dummy")]))
+ROWS.append(("pair", [("XINP/0:2", "XINN/0:2"), ("dummy", "dummy")], "flipped"))
+ROWS.append(("pair", [("XINN/1:2", "XINP/1:2"), ("dummy", "dummy")], "tapless"))
 ROWS.append(("cap", [("XCMP/0:2", "XCMN/0:2"), ("XCMN/1:2", "XCMP/1:2")]))
 ROWS.append(("n", [("XSMP", "XSMN"), ("XLNP", "XLNN"), ("XOIN", "XOIP"), ("XSP3", "XSN3"), ("XSP4", "XSN4"),
                    ("XCKN1", "XMDN1"), ("XCKN2", "XMDN2")]))
@@ -373,8 +375,9 @@ class Device:
 
 
 class Row:
-    def __init__(self, drawing, number, kind, entries):
+    def __init__(self, drawing, number, kind, entries, option=""):
         self.number, self.kind = number, kind
+        self.flipped, self.tapless = option == "flipped", option == "tapless"
         self.terminals_joined = []
         self.cell = drawing.layout.create_cell(f"row{number}")
         drawing.target = self.cell
@@ -408,6 +411,9 @@ class Row:
         box = self.cell.dbbox()
         self.low, self.high = box.bottom, box.top
         self.terminals = [t for dev in self.devices() for t in dev.terminals] + self.terminals_joined
+        if self.flipped:
+            self.low, self.high = -box.top, -box.bottom
+            self.terminals = [(net, x, -y, -direction) for net, x, y, direction in self.terminals]
         print(f"row {number}: {kind}, {len(self.devices())} devices, {2 * self.half:.1f} um wide")
 
     def devices(self):
@@ -490,7 +496,7 @@ class Channel:
 
 def build(rows=ROWS, output=OUTPUT):
     d = Drawing()
-    placed = [Row(d, k, kind, entries) for k, (kind, entries) in enumerate(rows)]
+    placed = [Row(d, k, *entry) for k, entry in enumerate(rows)]
 
     # a channel below and above each row
     channels = []
@@ -507,7 +513,7 @@ def build(rows=ROWS, output=OUTPUT):
         for net, x, _, _ in channel.stubs:
             xs.setdefault(net, []).append(x)
     for k, row in enumerate(placed):
-        if row.kind != "cap":
+        if row.kind != "cap" and not row.tapless:
             where.setdefault(row.tap_net, []).append(2 * k)
     reach = {net: (min(ks), max(ks)) for net, ks in where.items() if len(ks) > 1 or net in PORTS}
     occupied = {}
@@ -563,7 +569,10 @@ def build(rows=ROWS, output=OUTPUT):
         row = below.row
         if previous is not None and (previous == "n") != (row.kind == "n"):
             y += 1.5
-        if row.kind != "cap":
+        row.base, row.tap = y, None
+        if row.tapless:
+            pass
+        elif row.kind != "cap":
             strip = 1.0 if row.kind != "n" else 0.78
             tap_y = y + 0.3
             row.tap = (tap_y, strip)
@@ -581,20 +590,21 @@ def build(rows=ROWS, output=OUTPUT):
 
     # rows, taps and wells
     for row in placed:
-        d.top.insert(db.DCellInstArray(row.cell.cell_index(), db.DTrans(db.DVector(0, row.y))))
-        if row.kind == "cap":
+        mirror = db.DTrans.M0 if row.flipped else db.DTrans.R0
+        d.top.insert(db.DCellInstArray(row.cell.cell_index(), db.DTrans(mirror, db.DVector(0, row.y))))
+        if row.kind == "pair":
+            tie_ring.append(row)
+        if row.tap is None:
             continue
         tap_y, strip = row.tap
         kind = "ptap1" if row.kind == "n" else "ntap1"
         length = 2 * row.half + 4.0
         tap = d.pcell(kind, {"w": f"{length:.3f}u", "l": f"{strip:.3f}u"})
         d.top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(db.DVector(snap(-length / 2), tap_y))))
-        if row.kind == "pair":
-            tie_ring.append(row)
     wells = []
     for row in placed:
         if row.kind in ("p", "pair"):
-            low = row.tap[0] - 0.6
+            low = row.tap[0] - 0.6 if row.tap else row.base
             if wells and wells[-1][1] >= low - 3.0:
                 wells[-1][1] = row.top
                 wells[-1][2] = max(wells[-1][2], row.half + 3.5)
@@ -613,7 +623,7 @@ def build(rows=ROWS, output=OUTPUT):
             d.top.insert(db.DCellInstArray(ring.cell_index(), db.DTrans(db.DVector(snap(x), snap(low)))))
         lid = d.pcell("ntap1", {"w": f"{2 * half:.3f}u", "l": "1.000u"})
         d.top.insert(db.DCellInstArray(lid.cell_index(), db.DTrans(db.DVector(snap(-half), snap(high - 1.0)))))
-        for row in tie_ring:
+        for row in filter(lambda row: row.tap, tie_ring):
             length = 2 * row.half + 4.0
             d.box("Metal1", -half - 0.5, row.tap[0] + 0.2, -length / 2 + 0.3, row.tap[0] + 0.8)
             d.box("Metal1", length / 2 - 0.3, row.tap[0] + 0.2, half + 0.5, row.tap[0] + 0.8)
@@ -635,7 +645,7 @@ def build(rows=ROWS, output=OUTPUT):
                 low, high = extent.get(net, (y1, y1))
                 extent[net] = (min(low, y1), max(high, y1))
     for row in placed:
-        if row.kind != "cap":
+        if row.tap is not None:
             y1 = snap(row.tap[0] + row.tap[1] / 2)
             low, high = extent.get(row.tap_net, (y1, y1))
             extent[row.tap_net] = (min(low, y1), max(high, y1))
@@ -656,7 +666,7 @@ def build(rows=ROWS, output=OUTPUT):
 
     # taps to their spines on Metal1
     for row in placed:
-        if row.kind != "cap":
+        if row.tap is not None:
             y1 = snap(row.tap[0] + row.tap[1] / 2)
             for x in columns[row.tap_net]:
                 d.box("Metal1", min(0, x - 0.2), y1 - 0.3, max(0, x + 0.2), y1 + 0.3)
