@@ -327,7 +327,7 @@ class Device:
         if self.bar is not None:
             # The strap clears the end caps of the fingers, because Metal1 over the poly would add
             # trim word to Di capacitance.
-            low = max(b.top for b in fingers) + 0.12
+            low = max(b.top for b in fingers) + 0.25
             for strip in strips:
                 d.box("Metal1", strip.left, strip.top - 0.1, strip.right, low + 0.01)
             d.box("Metal1", strips[0].left, low, strips[-1].right, low + 0.3)
