@@ -96,9 +96,10 @@ TWINS.update({value: key for key, value in LEFT.items()})
 
 # Di and the HA nodes rise on spines beside the axis, so both sides have equal and short straps.
 # Di, the inputs and the HA nodes rise on spines beside the axis, so both sides have equal and short
-# straps. DP and DN are the innermost pair, since their coupling carries no current, and the
-# columns out to one beyond the HA spines are kept free of other nets.
-CENTRAL = {"DP": -0.7, "DN": 0.7, "INP": -2.1, "INN": 2.1, "HP": -4.9, "HN": 4.9}
+# straps, and the columns out to one beyond the HA spines are kept free of other nets. The inputs take
+# the inner pair, where their tracks across the pair are shortest; Di spines 1.4 um apart gave 0.6 fF
+# less Di wiring but 0.4 fF more on each input.
+CENTRAL = {"DP": -2.1, "DN": 2.1, "INP": -0.7, "INN": 0.7, "HP": -4.9, "HN": 4.9}
 
 # Di, the HA nodes and the inputs keep an empty track from each other and from the clocks,
 # the mode and the trim word where they run side by side
