@@ -135,25 +135,25 @@ def piece(part, bit, index, count):
 
 # Rows from the bottom, each a kind and its (left, right) pairs from the axis outward, the right one
 # mirrored. A name alone is centred, "NAME/k:n" is piece k of n and "dummy" a shorted pair finger.
-# The first pair row is flipped and the second has no tap of its own, so both share one gate channel
-# and the inputs need no spine across the pair.
+# The trim and pair rows go in twos, the first flipped and the second without a tap of its own, so
+# each two share one gate channel and one tap. The inputs then need no spine across the pair.
 # The trim array sits right below the pair, its Di parts in the two rows next to the pair and the HA
 # parts below them, so the Di spines pass no other row. Bit 8 is split in two pieces a side, one in
 # each Di row next to the axis. No bit is crossed, because a crossed piece needs a second track across
 # the axis (2 fF more of DP wiring to the well), while each side's trim parts on one gate bar need none.
 ROWS = [("n", [(f"XWN{bit}", f"XVN{bit}") for bit in range(9)])]
 ROWS.append(("p", [(f"XWP{bit}", f"XVP{bit}") for bit in range(9)]))
-ROWS.append(("p", mirrored("B", [6])))
-ROWS.append(("p", [piece("B", 7, 1, 2)] + mirrored("B", [0])))
-ROWS.append(("p", [piece("B", 7, 0, 2)] + mirrored("B", [1])))
-ROWS.append(("p", [piece("B", 8, 4, 5)] + mirrored("B", [2])))
-ROWS.append(("p", [piece("B", 8, 3, 5)] + mirrored("B", [3])))
-ROWS.append(("p", [piece("B", 8, 2, 5)] + mirrored("B", [4])))
-ROWS.append(("p", [piece("B", 8, 1, 5), piece("B", 5, 1, 2)]))
-ROWS.append(("p", [piece("B", 8, 0, 5), piece("B", 5, 0, 2)]))
+ROWS.append(("p", mirrored("B", [6]), "flipped"))
+ROWS.append(("p", [piece("B", 7, 1, 2)] + mirrored("B", [0]), "tapless"))
+ROWS.append(("p", [piece("B", 7, 0, 2)] + mirrored("B", [1]), "flipped"))
+ROWS.append(("p", [piece("B", 8, 4, 5)] + mirrored("B", [2]), "tapless"))
+ROWS.append(("p", [piece("B", 8, 3, 5)] + mirrored("B", [3]), "flipped"))
+ROWS.append(("p", [piece("B", 8, 2, 5)] + mirrored("B", [4]), "tapless"))
+ROWS.append(("p", [piece("B", 8, 1, 5), piece("B", 5, 1, 2)], "flipped"))
+ROWS.append(("p", [piece("B", 8, 0, 5), piece("B", 5, 0, 2)], "tapless"))
 ROWS.append(("n", [("XRSP", "XRSN"), ("XSHP", "XSHN"), ("XLIP", "XLIN")]))
-ROWS.append(("p", [piece("A", 8, 0, 2)] + mirrored("A", [6, 5, 4, 1, 0])))
-ROWS.append(("p", [piece("A", 8, 1, 2)] + mirrored("A", [7, 3, 2])))
+ROWS.append(("p", [piece("A", 8, 0, 2)] + mirrored("A", [6, 5, 4, 1, 0]), "flipped"))
+ROWS.append(("p", [piece("A", 8, 1, 2)] + mirrored("A", [7, 3, 2]), "tapless"))
 ROWS.append(("pair", [("XINP/0:2", "XINN/0:2"), ("dummy", "dummy")], "flipped"))
 ROWS.append(("pair", [("XINN/1:2", "XINP/1:2"), ("dummy", "dummy")], "tapless"))
 ROWS.append(("cap", [("XCMP/0:2", "XCMN/0:2"), ("XCMN/1:2", "XCMP/1:2")]))
