@@ -94,7 +94,6 @@ LEFT.update({f"TWB{bit}": f"TWI{bit}" for bit in range(9)})
 TWINS = dict(LEFT)
 TWINS.update({value: key for key, value in LEFT.items()})
 
-# Di and the HA nodes rise on spines beside the axis, so both sides have equal and short straps.
 # Di, the inputs and the HA nodes rise on spines beside the axis, so both sides have equal and short
 # straps, and the columns out to one beyond the HA spines are kept free of other nets. The inputs take
 # the inner pair, where their tracks across the pair are shortest; Di spines 1.4 um apart gave 0.6 fF
@@ -108,23 +107,6 @@ NOISY = {"CLKC", "CLKB", "CLKD", "MODE", "MODEB", "MODEI", "SET", "RST", "OUTP",
 NOISY.update(f"{word}{bit}" for word in ("TW", "TWB", "TWI") for bit in range(9))
 
 # row helpers
-def crossed(parts, pieces):
-    """Rows of large parts in pieces a side, P and N crossed so that each side centres on the axis."""
-    rows, index = [], {}
-    for row in range(pieces // 2):
-        pairs = []
-        for part, bit in parts:
-            for left, right in ((("N", "P"), ("P", "N")) if row % 2 == 0 else (("P", "N"), ("N", "P"))):
-                names = []
-                for side in (left, right):
-                    key = (part, bit, side)
-                    names.append(f"X{part}{side}{bit}/{index.setdefault(key, 0)}:{pieces}")
-                    index[key] += 1
-                pairs.append(tuple(names))
-        rows.append(pairs)
-    return rows
-
-
 def mirrored(part, bits):
     return [(f"X{part}P{bit}", f"X{part}N{bit}") for bit in bits]
 
@@ -135,12 +117,12 @@ def piece(part, bit, index, count):
 
 # Rows from the bottom, each a kind and its (left, right) pairs from the axis outward, the right one
 # mirrored. A name alone is centred, "NAME/k:n" is piece k of n and "dummy" a shorted pair finger.
-# The trim and pair rows go in twos, the first flipped and the second without a tap of its own, so
-# each two share one gate channel and one tap. The inputs then need no spine across the pair.
 # The trim array sits right below the pair, its Di parts in the two rows next to the pair and the HA
 # parts below them, so the Di spines pass no other row. Bit 8 is split in two pieces a side, one in
 # each Di row next to the axis. No bit is crossed, because a crossed piece needs a second track across
 # the axis (2 fF more of DP wiring to the well), while each side's trim parts on one gate bar need none.
+# The trim and pair rows go in twos, the first flipped and the second without a tap of its own, so
+# each two share one gate channel and one tap, and the inputs need no spine across the pair.
 ROWS = [("n", [(f"XWN{bit}", f"XVN{bit}") for bit in range(9)])]
 ROWS.append(("p", [(f"XWP{bit}", f"XVP{bit}") for bit in range(9)]))
 ROWS.append(("p", mirrored("B", [6]), "flipped"))
@@ -407,7 +389,7 @@ class Row:
                 edge += max(left.width, right.width) + GAP
         self.half = snap(edge)
         for side in (0, 1):
-            self.join_bars(drawing, [pair[side] for pair in self.pairs], 1 if side else -1)
+            self.join_bars(drawing, [pair[side] for pair in self.pairs])
         drawing.target = drawing.top
         box = self.cell.dbbox()
         self.low, self.high = box.bottom, box.top
@@ -420,7 +402,7 @@ class Row:
     def devices(self):
         return self.centre + [dev for pair in self.pairs for dev in pair]
 
-    def join_bars(self, d, devices, sign):
+    def join_bars(self, d, devices):
         """One gate bar under each run of a side's trim parts on one net, contacted nearest its spine."""
         runs = []
         for dev in devices:
@@ -434,8 +416,7 @@ class Row:
             net, bars = run
             left, right = min(b[0] for b in bars), max(b[1] for b in bars)
             bottom = min(b[2] for b in bars)
-            spine = CENTRAL.get(net, sign * 0.0)
-            x = snap(min(max(spine, left + 0.2), right - 0.2))
+            x = snap(min(max(CENTRAL[net], left + 0.2), right - 0.2))
             d.box("GatPoly", left, bottom - 0.26, right, bottom - 0.08)
             gate_contact(d, net, x, bottom, self.terminals_joined)
 
@@ -571,15 +552,13 @@ def build(rows=ROWS, output=OUTPUT):
         if previous is not None and (previous == "n") != (row.kind == "n"):
             y += 1.5
         row.base, row.tap = y, None
-        if row.tapless:
-            pass
-        elif row.kind != "cap":
+        if row.kind == "cap":
+            y += 0.6
+        elif not row.tapless:
             strip = 1.0 if row.kind != "n" else 0.78
             tap_y = y + 0.3
             row.tap = (tap_y, strip)
             y = tap_y + strip + 0.6
-        else:
-            y += 0.6
         below.y = [snap(y + PITCH * n) for n in range(below.count)]
         y += PITCH * below.count + 0.3
         row.y = snap(y - row.low)
@@ -656,9 +635,10 @@ def build(rows=ROWS, output=OUTPUT):
             d.box("Metal4", x - SPINE / 2, low - 0.3, x + SPINE / 2, high + 0.3)
 
     # Metal4 pads of the stacks clear of every other net's spine
-    offsets = {row.cell: row.y for row in placed}
+    offsets = {row.cell: row for row in placed}
     for net, x, y, cell in d.stacks:
-        y += offsets.get(cell, 0.0)
+        if cell in offsets:
+            y = offsets[cell].y + (-y if offsets[cell].flipped else y)
         for other, xs in columns.items():
             low, high = extent[other]
             if other != net and low - 0.5 < y < high + 0.5 and \
