@@ -101,7 +101,8 @@ TWINS.update({value: key for key, value in LEFT.items()})
 CENTRAL = {"DP": -2.1, "DN": 2.1, "INP": -0.7, "INN": 0.7, "HP": -4.9, "HN": 4.9}
 
 # Di, the HA nodes and the inputs keep an empty track from each other and from the clocks,
-# the mode and the trim word where they run side by side
+# the mode and the trim word where they run side by side. DP and DN may share neighbouring tracks,
+# because their coupling carries no current while both ramp together.
 SPACED = {"DP", "DN", "HP", "HN", "INP", "INN"}
 NOISY = {"CLKC", "CLKB", "CLKD", "MODE", "MODEB", "MODEI", "SET", "RST", "OUTP", "OUTN"}
 NOISY.update(f"{word}{bit}" for word in ("TW", "TWB", "TWI") for bit in range(9))
@@ -451,6 +452,8 @@ class Channel:
             if any(overlap(span, other, GAP) for other, _ in used[track]):
                 return False
             guarded = SPACED if net in NOISY else SPACED | NOISY if net in SPACED else set()
+            if net in ("DP", "DN"):
+                guarded -= {"DP", "DN"}
             return not any(
                 overlap(span, other, 0) for near in (track - 1, track + 1) if 0 <= near < len(used)
                 for other, name in used[near] if name in guarded)
@@ -458,10 +461,12 @@ class Channel:
         def put(net):
             span = self.span(net, columns)
             track = 0
-            while track < len(used) and not fits(track, span, net):
+            while True:
+                if track == len(used):
+                    used.append([])
+                if fits(track, span, net):
+                    break
                 track += 1
-            if track == len(used):
-                used.append([])
             used[track].append((span, net))
             self.tracks[net] = track
             done.add(net)
