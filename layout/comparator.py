@@ -96,7 +96,7 @@ TWINS.update({value: key for key, value in LEFT.items()})
 
 # Di, the inputs and the HA nodes rise on spines beside the axis, so both sides have equal and short
 # straps, and the columns out to one beyond the HA spines are kept free of other nets. The inputs take
-# the inner pair, where their tracks across the pair are shortest; Di spines 1.4 um apart gave 0.6 fF
+# the inner pair, where their tracks across the pair are shortest. Di spines 1.4 um apart gave 0.6 fF
 # less Di wiring but 0.4 fF more on each input.
 CENTRAL = {"DP": -2.1, "DN": 2.1, "INP": -0.7, "INN": 0.7, "HP": -4.9, "HN": 4.9}
 

@@ -9,6 +9,7 @@ from pathlib import Path
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
          "a": 1e-18, "": 1.0}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa]?)f?$")
+# nets and couplings that the layout budgets name
 NETS = ["DP", "DN", "HP", "HN", "LP", "LN", "INP", "INN"]
 COUPLINGS = [("DP", "DN"), ("HP", "HN"), ("DP", "VDDA"), ("DN", "VDDA"), ("HP", "VDDA"), ("HN", "VDDA"),
              ("DP", "VSS"), ("DN", "VSS"), ("LP", "LN"), ("INP", "INN")]
@@ -38,7 +39,7 @@ def read(text):
             inside = True
         elif head == ".ends":
             inside = False
-        elif head.startswith("c") and inside:
+        elif head.startswith("c"):
             if len(words) < 4:
                 raise NetlistError(f"line {number}: a capacitor needs two nets and a value: {line.strip()}")
             one, other = words[1].upper(), words[2].upper()
@@ -84,12 +85,16 @@ def main():
     parser.add_argument("netlist", type=Path, help="extracted netlist")
     parser.add_argument("--net", action="append", help="net to print (default: Di, HA, latch and input nodes)")
     args = parser.parse_args()
+
+    # read the netlist
     if not args.netlist.is_file():
         sys.exit(f"wiring: {args.netlist} does not exist")
     try:
         pairs = read(args.netlist.read_text())
-    except NetlistError as error:
+    except (NetlistError, OSError, UnicodeDecodeError) as error:
         sys.exit(f"wiring: {args.netlist}: {error}")
+
+    # check that every net asked for is there
     nets = [net.upper() for net in args.net] if args.net else NETS
     missing = [net for net in nets if net not in totals(pairs)]
     if missing:

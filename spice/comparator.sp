@@ -134,7 +134,7 @@ XVP8 TWI8 TWB8 VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps
 * adds one to DN, and a higher word lowers the offset.
 * Bits 4 to 8 are 1 to 16 copies of one cell of 0.4 um x 0.865 um, four units, so every large bit has
 * the same width-dependent threshold and carries less overlap, junction and wiring per unit than
-* narrow fingers. Bits 0 to 3 keep their own fingers; the switched part follows L - 0.065 um, so
+* narrow fingers. Bits 0 to 3 keep their own fingers. The switched part follows L - 0.065 um, so
 * 0.15 um x 0.2, 0.33 and 0.6 um and 0.3 um x 0.6 um give 0.25, 0.5, 1 and 2 units.
 * one part per unit on Di, in both modes
 XAP0 TWB0 DP TWB0 VDDA sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

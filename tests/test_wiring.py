@@ -73,6 +73,11 @@ def test_missing_or_garbled_file_fails(tmp_path):
         result = run(path)
         print(f"{name}: exit {result.returncode}, {result.stderr.strip()}")
         assert result.returncode != 0
+    binary = tmp_path / "binary.spice"
+    binary.write_bytes(bytes(range(128, 256)))
+    result = run(binary)
+    print(f"binary: exit {result.returncode}, {result.stderr.strip()}")
+    assert result.returncode != 0 and "Traceback" not in result.stderr
     nets = tmp_path / "nets.spice"
     nets.write_text(NETLIST)
     assert run(nets, "--net", "HP").returncode != 0
