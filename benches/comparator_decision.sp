@@ -5,6 +5,7 @@
 
 * supplies: comparator, its clock buffer, the static control buffers
 VDDA vdda 0 {vdd}
+VREF vref 0 {vref}
 VDDC vddc 0 {vdd}
 VDDL vddl 0 {vdd}
 
@@ -32,7 +33,7 @@ RSN sn inn 10k
 CAP inp 0 7.7p
 CAN inn 0 7.7p
 
-XDUT inp inn clkc mode tw0 tw1 tw2 tw3 tw4 tw5 tw6 tw7 tw8 outp outn vdda 0 comparator
+XDUT inp inn clkc mode tw0 tw1 tw2 tw3 tw4 tw5 tw6 tw7 tw8 outp outn vdda vref 0 comparator
 XLOAD load outp vddl 0 sg13g2_inv_1
 
 .control

@@ -3,8 +3,9 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.2
 
-* supplies: comparator, its clock buffer, the static control buffers
+* supplies: comparator, its HA tail, its clock buffer, the static control buffers
 VDDA vdda 0 {vdd}
+VREF vref 0 {vref}
 VDDC vddc 0 {vdd}
 VDDL vddl 0 {vdd}
 
@@ -40,7 +41,7 @@ RSN sn inn 10k
 CAP inp 0 7.7p
 CAN inn 0 7.7p
 
-XDUT inp inn clkc mode tw0 tw1 tw2 tw3 tw4 tw5 tw6 tw7 tw8 outp outn vdda 0 comparator
+XDUT inp inn clkc mode tw0 tw1 tw2 tw3 tw4 tw5 tw6 tw7 tw8 outp outn vdda vref 0 comparator
 XLOAD load outp vddl 0 sg13g2_inv_1
 
 .control
@@ -50,7 +51,7 @@ set num_threads=1
 option rshunt=1e12
 * The first stage draws all its current through the clocked tail switch XTSW; the extracted
 * core keeps the schematic's device names (layout/merge_fingers.py), so one probe serves both.
-save v(clkc) v(outp) v(vdda) i(vdda) i(vddc) @n.xdut.xtsw.nsg13_lv_pmos[ids]
+save v(clkc) v(outp) v(vdda) v(vref) i(vdda) i(vref) i(vddc) @n.xdut.xtsw.nsg13_lv_pmos[ids]
 tran 1n 17.9u 0 1n
 
 * decision time at 0.25 LSB, step-1 common mode
@@ -61,18 +62,22 @@ echo "decision_ns = $&decision_ns"
 
 * charge per decision, three LA (4.533 us on) and three HA (12.867 us on)
 meas tran qa_la integ i(vdda) from=4.5333u to=9.5333u
+meas tran qr_la integ i(vref) from=4.5333u to=9.5333u
 meas tran qc_la integ i(vddc) from=4.5333u to=9.5333u
 meas tran qt_la integ @n.xdut.xtsw.nsg13_lv_pmos[ids] from=4.5333u to=9.5333u
 meas tran qa_ha integ i(vdda) from=12.8667u to=17.8667u
+meas tran qr_ha integ i(vref) from=12.8667u to=17.8667u
 meas tran qc_ha integ i(vddc) from=12.8667u to=17.8667u
 meas tran qt_ha integ @n.xdut.xtsw.nsg13_lv_pmos[ids] from=12.8667u to=17.8667u
 meas tran supply find v(vdda) at=1u
+meas tran reference find v(vref) at=1u
 
 * energies in fJ; supply currents flow out of the + terminal, so they read negative
-let e_la = -(qa_la + qc_la) * supply / 3 * 1e15
-let e_ha = -(qa_ha + qc_ha) * supply / 3 * 1e15
+* The first stage runs from VDDA in LA and from VREF in HA.
+let e_la = -((qa_la + qc_la) * supply + qr_la * reference) / 3 * 1e15
+let e_ha = -((qa_ha + qc_ha) * supply + qr_ha * reference) / 3 * 1e15
 let e1_la = abs(qt_la) * supply / 3 * 1e15
-let e1_ha = abs(qt_ha) * supply / 3 * 1e15
+let e1_ha = abs(qt_ha) * reference / 3 * 1e15
 let el_la = e_la - e1_la
 let el_ha = e_ha - e1_ha
 let ratio = e_la / e_ha

@@ -178,13 +178,14 @@ VPL{index} plate{index} 0 {level}""")
 .include "{netlist}"
 
 VDDA VDDA 0 pwl(0 0 50n {vdd})
+VVREF VREF 0 pwl(0 0 50n {{vref}})
 VDDD VDDD 0 pwl(0 0 50n {vdd})
 VTR tr 0 0
 VTRN trn 0 pwl(0 0 50n {vdd})
 XBT TRACK tr VDDD 0 sg13g2_buf_2
 XBTN TRACKN trn VDDD 0 sg13g2_buf_2
 {chr(10).join(probes)}
-XCMP plate0 plate1 0 0 {" ".join(["0"] * trim.ARRAY_BITS)} cmpp cmpn VDDA 0 comparator
+XCMP plate0 plate1 0 0 {" ".join(["0"] * trim.ARRAY_BITS)} cmpp cmpn VDDA VREF 0 comparator
 
 .control
 set num_threads=1
@@ -273,6 +274,7 @@ def held_deck(header, netlist, vdd, word, mode, common, middle, trip):
 * KLU gives wrong .noise results, so the sparse solver is used here.
 .options sparse
 VDDA vdda 0 {vdd}
+VREF vref 0 {{vref}}
 VDDD vddd 0 {vdd}
 VMD mode 0 {vdd if mode == "ha" else 0.0}
 {sources}
@@ -284,7 +286,7 @@ RHP hsp hinp 10
 RHN hsn hinn 10
 CHP hinp 0 7.7p
 CHN hinn 0 7.7p
-XHOLD hinp hinn vddd mode {words} houtp houtn vdda 0 comparator
+XHOLD hinp hinn vddd mode {words} houtp houtn vdda vref 0 comparator
 VDP xhold.dp 0 {middle:.6g}
 VDN xhold.dn 0 {middle:.6g}
 VLP xhold.lp 0 {vdd}
@@ -298,7 +300,7 @@ RLAP lsp linp 10
 RLAN lsp linn 10
 CLAP linp 0 7.7p
 CLAN linn 0 7.7p
-XLATCH linp linn vddd mode {words} loutp loutn vdda 0 comparator
+XLATCH linp linn vddd mode {words} loutp loutn vdda vref 0 comparator
 VLDP xlatch.dp 0 {trip:.6g} ac 1
 VLDN xlatch.dn 0 {trip:.6g}
 VLLP xlatch.lp 0 {vdd - 0.02:.6g}

@@ -7,6 +7,7 @@
 
 * supplies
 VDDA vdda 0 {vdd}
+VREF vref 0 {vref}
 VDDD vddd 0 {vdd}
 
 * shared controls through stdcell buffers, word of pin code 16
@@ -31,7 +32,7 @@ RSP sp inp 10k
 RSN sn inn 10k
 CAP inp 0 7.7p
 CAN inn 0 7.7p
-XDUT inp inn clkc mode tw0 tw1 tw2 tw3 tw4 tw5 tw6 tw7 tw8 outp outn vdda 0 comparator
+XDUT inp inn clkc mode tw0 tw1 tw2 tw3 tw4 tw5 tw6 tw7 tw8 outp outn vdda vref 0 comparator
 XLOAD load outp vddd 0 sg13g2_inv_1
 
 * copy held in evaluation with Di at mid-window and the latch undecided
@@ -42,7 +43,7 @@ RHP hsp hinp 10
 RHN hsn hinn 10
 CHP hinp 0 7.7p
 CHN hinn 0 7.7p
-XHOLD hinp hinn clkh mode tw0 tw1 tw2 tw3 tw4 tw5 tw6 tw7 tw8 houtp houtn vdda 0 comparator
+XHOLD hinp hinn clkh mode tw0 tw1 tw2 tw3 tw4 tw5 tw6 tw7 tw8 houtp houtn vdda vref 0 comparator
 XHLOAD hload houtp vddd 0 sg13g2_inv_1
 VDP xhold.dp 0 0.1
 VDN xhold.dn 0 0.1
@@ -59,7 +60,7 @@ RLAP lsp linp 10
 RLAN lsp linn 10
 CLAP linp 0 7.7p
 CLAN linn 0 7.7p
-XLATCH linp linn clkh mode tw0 tw1 tw2 tw3 tw4 tw5 tw6 tw7 tw8 loutp loutn vdda 0 comparator
+XLATCH linp linn clkh mode tw0 tw1 tw2 tw3 tw4 tw5 tw6 tw7 tw8 loutp loutn vdda vref 0 comparator
 XLLOAD lload loutp vddd 0 sg13g2_inv_1
 VLDP xlatch.dp 0 0.3 ac 1
 VLDN xlatch.dn 0 0.3

@@ -44,7 +44,7 @@ cwp topp 0 3f
 cwn topn 0 3f
 
 * comparator input load, held in reset, LA, trim word of pin code 16
-xcmp topp topn 0 0 0 0 0 0 0 0 0 0 vdda cmpp cmpn vdda 0 comparator
+xcmp topp topn 0 0 0 0 0 0 0 0 0 0 vdda cmpp cmpn vdda vref 0 comparator
 
 * bottom-plate drivers
 xdp1 gp1 bp1 vref 0 bp_driver wn=1u wp=2u

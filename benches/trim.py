@@ -78,6 +78,7 @@ def bench_circuit(header, netlist, vdd, cycles):
 
 * supplies
 VDDA vdda 0 {vdd}
+VREF vref 0 {{vref}}
 VDDD vddd 0 {vdd}
 
 * clock through a stdcell buffer
@@ -98,7 +99,7 @@ RSN sn inn {INPUT_R}
 CAP inp 0 7.7p
 CAN inn 0 7.7p
 
-XDUT inp inn clkc mode {names} outp outn vdda 0 comparator
+XDUT inp inn clkc mode {names} outp outn vdda vref 0 comparator
 XLOAD load outp vddd 0 sg13g2_inv_1
 """
 

@@ -5,6 +5,7 @@
 
 * supplies
 VDDA vdda 0 {vdd}
+VREF vref 0 {vref}
 VDDD vddd 0 {vdd}
 
 * controls through stdcell buffers, word of pin code 16
@@ -31,7 +32,7 @@ RSP sp inp 10k
 RSN sn inn 10k
 CAP inp 0 7.7p
 CAN inn 0 7.7p
-XDUT inp inn clkc mode tw0 tw1 tw2 tw3 tw4 tw5 tw6 tw7 tw8 outp outn vdda 0 comparator
+XDUT inp inn clkc mode tw0 tw1 tw2 tw3 tw4 tw5 tw6 tw7 tw8 outp outn vdda vref 0 comparator
 XLOAD load outp vddd 0 sg13g2_inv_1
 
 .control

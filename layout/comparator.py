@@ -12,9 +12,9 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
 # trim array geometry, w and l in um: the one cell of bits 4 to 8 (1 to 16 copies) and the own
 # fingers of bits 0 to 3, each bit's HA part five times its Di part
-TRIM_CELL = (0.4, 0.865)
-TRIM_FINGER = {0: (0.15, 0.2), 1: (0.15, 0.33), 2: (0.15, 0.6), 3: (0.3, 0.6)}
-HA_PARTS = 5
+TRIM_CELL = (0.3, 1.15)
+TRIM_FINGER = {0: (0.3, 0.14), 1: (0.3, 0.2), 2: (0.3, 0.335), 3: (0.3, 0.605)}
+HA_PARTS = 6
 
 # trim word drivers by bit, w and l
 TRIM_DRIVER = {0: (0.15, 0.52), 1: (0.15, 0.52), 2: (0.15, 0.52), 3: (0.15, 0.26), 4: (0.15, 0.13),
@@ -30,16 +30,17 @@ DEVICES = {
     "XMDP1": ("pmos", 0.3, 0.13, 1, "MODEB", "MODE", "VDDA"),
     "XMDN2": ("nmos", 0.3, 0.13, 1, "MODEI", "MODEB", "VSS"),
     "XMDP2": ("pmos", 0.3, 0.13, 1, "MODEI", "MODEB", "VDDA"),
-    "XTAIL": ("pmos", 0.15, 10.0, 1, "TX", "VSS", "VDDA"),
+    "XTAIL": ("pmos", 0.15, 10.0, 1, "TXA", "VSS", "VDDA"),
+    "XTLS": ("pmos", 0.3, 0.13, 1, "TX", "MODEI", "TXA"),
     "XTSW": ("pmos", 0.5, 0.13, 1, "TAIL", "CLKB", "TX"),
-    "XTHA": ("pmos", 0.15, 4.0, 1, "THX", "VSS", "VDDA"),
+    "XTHA": ("pmos", 0.15, 1.8, 1, "THX", "VSS", "VREF"),
     "XTMS": ("pmos", 0.3, 0.13, 1, "TX", "MODEB", "THX"),
     "XINP": ("pmos", 8.0, 0.5, 4, "DP", "INP", "TAIL"),
     "XINN": ("pmos", 8.0, 0.5, 4, "DN", "INN", "TAIL"),
     "XRSP": ("nmos", 0.3, 0.13, 1, "DP", "CLKB", "VSS"),
     "XRSN": ("nmos", 0.3, 0.13, 1, "DN", "CLKB", "VSS"),
-    "XCMP": ("cmim", 4.25, 4.25, 1, "DP", None, "MP"),
-    "XCMN": ("cmim", 4.25, 4.25, 1, "DN", None, "MN"),
+    "XCMP": ("cmim", 5.5, 5.5, 1, "DP", None, "MP"),
+    "XCMN": ("cmim", 5.5, 5.5, 1, "DN", None, "MN"),
     "XSMP": ("nmos", 0.5, 0.13, 1, "MP", "MODEI", "VSS"),
     "XSMN": ("nmos", 0.5, 0.13, 1, "MN", "MODEI", "VSS"),
     "XSHP": ("nmos", 0.5, 0.13, 1, "DP", "MODEI", "HP"),
@@ -85,7 +86,7 @@ for bit in range(9):
         DEVICES[f"XB{side}{bit}"] = ("pmos", width * fingers * HA_PARTS, l, fingers * HA_PARTS,
                                      f"{word}{bit}", ha, f"{word}{bit}")
 
-PORTS = ["INP", "INN", "CLKC", "MODE"] + [f"TW{bit}" for bit in range(9)] + ["OUTP", "OUTN", "VDDA", "VSS"]
+PORTS = ["INP", "INN", "CLKC", "MODE"] + [f"TW{bit}" for bit in range(9)] + ["OUTP", "OUTN", "VDDA", "VREF", "VSS"]
 
 # nets of the left half and their mirror images on the right
 LEFT = {"DP": "DN", "INP": "INN", "XP": "XN", "LP": "LN", "HP": "HN", "MP": "MN", "OUTP": "OUTN",
@@ -103,9 +104,15 @@ CENTRAL = {"DP": -2.1, "DN": 2.1, "INP": -0.7, "INN": 0.7, "HP": -4.9, "HN": 4.9
 # Di, the HA nodes and the inputs keep an empty track from each other and from the clocks,
 # the mode and the trim word where they run side by side. DP and DN may share neighbouring tracks,
 # because their coupling carries no current while both ramp together.
-SPACED = {"DP", "DN", "HP", "HN", "INP", "INN"}
+SPACED = {"DP", "DN", "HP", "HN", "INP", "INN", "XP", "XN", "LP", "LN"}
 NOISY = {"CLKC", "CLKB", "CLKD", "MODE", "MODEB", "MODEI", "SET", "RST", "OUTP", "OUTN"}
 NOISY.update(f"{word}{bit}" for word in ("TW", "TWB", "TWI") for bit in range(9))
+
+
+def guarded(net):
+    """Nets that may not take the track or spine next to net; DP and DN may neighbour."""
+    near = SPACED if net in NOISY else SPACED | NOISY if net in SPACED else set()
+    return near - {"DP", "DN"} if net in ("DP", "DN") else near
 
 # row helpers
 def mirrored(part, bits):
@@ -126,14 +133,16 @@ def piece(part, bit, index, count):
 # each two share one gate channel and one tap, and the inputs need no spine across the pair.
 ROWS = [("n", [(f"XWN{bit}", f"XVN{bit}") for bit in range(9)])]
 ROWS.append(("p", [(f"XWP{bit}", f"XVP{bit}") for bit in range(9)]))
-ROWS.append(("p", mirrored("B", [6]), "flipped"))
-ROWS.append(("p", [piece("B", 7, 1, 2)] + mirrored("B", [0]), "tapless"))
-ROWS.append(("p", [piece("B", 7, 0, 2)] + mirrored("B", [1]), "flipped"))
-ROWS.append(("p", [piece("B", 8, 4, 5)] + mirrored("B", [2]), "tapless"))
-ROWS.append(("p", [piece("B", 8, 3, 5)] + mirrored("B", [3]), "flipped"))
-ROWS.append(("p", [piece("B", 8, 2, 5)] + mirrored("B", [4]), "tapless"))
-ROWS.append(("p", [piece("B", 8, 1, 5), piece("B", 5, 1, 2)], "flipped"))
-ROWS.append(("p", [piece("B", 8, 0, 5), piece("B", 5, 0, 2)], "tapless"))
+# HA parts in pieces of twelve cells, two a row, with bits 6 to 8 spread so that each centres on the
+# middle of the block
+ROWS.append(("p", [piece("B", 7, 0, 4), piece("B", 6, 0, 2)], "flipped"))
+ROWS.append(("p", [piece("B", 8, 0, 8), piece("B", 8, 1, 8)], "tapless"))
+ROWS.append(("p", [piece("B", 7, 1, 4)] + mirrored("B", [5]), "flipped"))
+ROWS.append(("p", [piece("B", 8, 2, 8), piece("B", 8, 3, 8)], "tapless"))
+ROWS.append(("p", [piece("B", 8, 4, 8), piece("B", 8, 5, 8)], "flipped"))
+ROWS.append(("p", [piece("B", 7, 2, 4)] + mirrored("B", [4, 0, 1, 2, 3]), "tapless"))
+ROWS.append(("p", [piece("B", 8, 6, 8), piece("B", 8, 7, 8)], "flipped"))
+ROWS.append(("p", [piece("B", 7, 3, 4), piece("B", 6, 1, 2)], "tapless"))
 ROWS.append(("n", [("XRSP", "XRSN"), ("XSHP", "XSHN"), ("XLIP", "XLIN")]))
 ROWS.append(("p", [piece("A", 8, 0, 2)] + mirrored("A", [6, 5, 4, 1, 0]), "flipped"))
 ROWS.append(("p", [piece("A", 8, 1, 2)] + mirrored("A", [7, 3, 2]), "tapless"))
@@ -142,7 +151,7 @@ ROWS.append(("pair", [("XINN/1:2", "XINP/1:2"), ("dummy", "dummy")], "tapless"))
 ROWS.append(("cap", [("XCMP/0:2", "XCMN/0:2"), ("XCMN/1:2", "XCMP/1:2")]))
 ROWS.append(("n", [("XSMP", "XSMN"), ("XLNP", "XLNN"), ("XOIN", "XOIP"), ("XSP3", "XSN3"), ("XSP4", "XSN4"),
                    ("XCKN1", "XMDN1"), ("XCKN2", "XMDN2")]))
-ROWS.append(("p", ["XTSW", "XTMS", "XTAIL", "XTHA", ("XKSP", "XKSN"), ("XKHP", "XKHN")]))
+ROWS.append(("p", ["XTSW", "XTMS", "XTLS", "XTAIL", "XTHA", ("XKSP", "XKSN"), ("XKHP", "XKHN")]))
 ROWS.append(("p", [("XLPP", "XLPN"), ("XLRP", "XLRN"), ("XKP", "XKN"), ("XOPN", "XOPP"),
                    ("XSP1", "XSN1"), ("XSP2", "XSN2"), ("XCKP1", "XMDP1"), ("XCKP2", "XMDP2")]))
 
@@ -451,12 +460,9 @@ class Channel:
         def fits(track, span, net):
             if any(overlap(span, other, GAP) for other, _ in used[track]):
                 return False
-            guarded = SPACED if net in NOISY else SPACED | NOISY if net in SPACED else set()
-            if net in ("DP", "DN"):
-                guarded -= {"DP", "DN"}
             return not any(
                 overlap(span, other, 0) for near in (track - 1, track + 1) if 0 <= near < len(used)
-                for other, name in used[near] if name in guarded)
+                for other, name in used[near] if name in guarded(net))
 
         def put(net):
             span = self.span(net, columns)
@@ -503,14 +509,19 @@ def build(rows=ROWS, output=OUTPUT):
         if row.kind != "cap" and not row.tapless:
             where.setdefault(row.tap_net, []).append(2 * k)
     reach = {net: (min(ks), max(ks)) for net, ks in where.items() if len(ks) > 1 or net in PORTS}
-    occupied = {}
+    occupied, spines = {}, {}
 
     def free(column, net):
         low, high = reach[net]
-        return all(high < other[0] or low > other[1] for other in occupied.get(column, []))
+        if not all(high < other[0] or low > other[1] for other in occupied.get(column, [])):
+            return False
+        return not any(name in guarded(net) and not (high < other_low or low > other_high)
+                       for near in (column - 2, column - 1, column + 1, column + 2)
+                       for other_low, other_high, name in spines.get(near, []))
 
     def take(column, net):
         occupied.setdefault(column, []).append(reach[net])
+        spines.setdefault(column, []).append((*reach[net], net))
         columns.setdefault(net, []).append(snap(column * SPINE_PITCH))
 
     columns = {}

@@ -1,6 +1,6 @@
 * Two-mode double-tail comparator
 
-.subckt comparator INP INN CLKC MODE TW0 TW1 TW2 TW3 TW4 TW5 TW6 TW7 TW8 OUTP OUTN VDDA VSS
+.subckt comparator INP INN CLKC MODE TW0 TW1 TW2 TW3 TW4 TW5 TW6 TW7 TW8 OUTP OUTN VDDA VREF VSS
 
 * clock buffering
 XCKN1 CLKB CLKC VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -19,11 +19,14 @@ XMDP2 MODEI MODEB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p
 * to 1 mV common mode. They conduct all the time and a short switch below them does the clocking,
 * because a long channel that forms at each evaluation edge draws part of its charge from the tail
 * node and pulled it to -0.8 V.
-XTAIL TX VSS VDDA VDDA sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* LA source, cut off in HA
+XTAIL TXA VSS VDDA VDDA sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XTLS TX MODEI TXA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XTSW TAIL CLKB TX VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* HA adds a second source of 2.5 times the first, which shortens the six times heavier HA ramp and
-* the extracted wiring on the HA nodes at little cost in noise
-XTHA THX VSS VDDA VDDA sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* HA takes its tail from VREF in place of the LA source. A source at 1.0 V at every corner keeps the
+* pair's current at ff and 1.32 V near its current at ss and 1.08 V, so the pair's gm/I and the trim
+* slope K change less between those corners. Its length holds the HA decision at ss_cold near 510 ns.
+XTHA THX VSS VREF VDDA sg13_lv_pmos w=0.15u l=1.8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XTMS TX MODEB THX VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * 4 um2 per side keeps the flicker noise, which does not average down over the longer HA window,
 * small against the white part, so HA can halve the noise of LA
@@ -34,16 +37,16 @@ XRSP DP CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.2
 XRSN DN CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * mode capacitors
-* Sized for an HA over LA Di capacitance of 6 with the open branch counted. The trim parts
-* scale by six on their own, so these carry five times the rest of the LA Di load.
-XCMP DP MP cap_cmim w=4.25u l=4.25u
-XCMN DN MN cap_cmim w=4.25u l=4.25u
+* About 120 fF a side, with the HA trim parts about seven times the LA Di load. Once the Di and
+* HA wiring was cut, a 28 fF pair left LA over HA energy at 0.47 and the HA noise at 0.60 of LA.
+XCMP DP MP cap_cmim w=5.5u l=5.5u
+XCMN DN MN cap_cmim w=5.5u l=5.5u
 * switches at ground get full gate drive, a few kohm against 28 fF
 XSMP MP MODEI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSMN MN MODEI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * HA trim nodes
-* The five HA parts of each trim unit sit behind these switches, so LA sees only their junctions.
+* The six HA parts of each trim unit sit behind these switches, so LA sees only their junctions.
 XSHP DP MODEI HP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSHN DN MODEI HN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -132,47 +135,48 @@ XVP8 TWI8 TWB8 VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps
 * Each unit is a PMOS gate capacitor on Di whose channel is held at VDDA (inverted, counted) or
 * VSS (off). The DP side is driven by the inverted word, so every set bit removes a unit from DP and
 * adds one to DN, and a higher word lowers the offset.
-* Bits 4 to 8 are 1 to 16 copies of one cell of 0.4 um x 0.865 um, four units, so every large bit has
-* the same width-dependent threshold and carries less overlap, junction and wiring per unit than
-* narrow fingers. Bits 0 to 3 keep their own fingers. The switched part follows L - 0.065 um, so
-* 0.15 um x 0.2, 0.33 and 0.6 um and 0.3 um x 0.6 um give 0.25, 0.5, 1 and 2 units.
+* Bits 4 to 8 are 1 to 16 copies of one 0.3 um x 1.15 um cell of four units. Its overlap and off-state
+* capacitance is 0.25 of its switched part, against 0.38 for a 0.15 um x 0.5 um finger, and every
+* large bit has the same width-dependent threshold. Bits 0 to 3 are single fingers of the same width,
+* whose switched part follows L - 0.065 um, so 0.14, 0.2, 0.335 and 0.605 um give 0.25, 0.5, 1 and
+* 2 units.
 * one part per unit on Di, in both modes
-XAP0 TWB0 DP TWB0 VDDA sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XAP1 TWB1 DP TWB1 VDDA sg13_lv_pmos w=0.15u l=0.33u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XAP2 TWB2 DP TWB2 VDDA sg13_lv_pmos w=0.15u l=0.6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XAP3 TWB3 DP TWB3 VDDA sg13_lv_pmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XAP4 TWB4 DP TWB4 VDDA sg13_lv_pmos w=0.4u l=0.865u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XAP5 TWB5 DP TWB5 VDDA sg13_lv_pmos w=0.8u l=0.865u ng=2 as=0.272p ad=0.152p ps=2.96u pd=1.56u
-XAP6 TWB6 DP TWB6 VDDA sg13_lv_pmos w=1.6u l=0.865u ng=4 as=0.424p ad=0.304p ps=4.52u pd=3.12u
-XAP7 TWB7 DP TWB7 VDDA sg13_lv_pmos w=3.2u l=0.865u ng=8 as=0.728p ad=0.608p ps=7.64u pd=6.24u
-XAP8 TWB8 DP TWB8 VDDA sg13_lv_pmos w=6.4u l=0.865u ng=16 as=1.336p ad=1.216p ps=13.88u pd=12.48u
-XAN0 TWI0 DN TWI0 VDDA sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XAN1 TWI1 DN TWI1 VDDA sg13_lv_pmos w=0.15u l=0.33u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XAN2 TWI2 DN TWI2 VDDA sg13_lv_pmos w=0.15u l=0.6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XAN3 TWI3 DN TWI3 VDDA sg13_lv_pmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XAN4 TWI4 DN TWI4 VDDA sg13_lv_pmos w=0.4u l=0.865u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XAN5 TWI5 DN TWI5 VDDA sg13_lv_pmos w=0.8u l=0.865u ng=2 as=0.272p ad=0.152p ps=2.96u pd=1.56u
-XAN6 TWI6 DN TWI6 VDDA sg13_lv_pmos w=1.6u l=0.865u ng=4 as=0.424p ad=0.304p ps=4.52u pd=3.12u
-XAN7 TWI7 DN TWI7 VDDA sg13_lv_pmos w=3.2u l=0.865u ng=8 as=0.728p ad=0.608p ps=7.64u pd=6.24u
-XAN8 TWI8 DN TWI8 VDDA sg13_lv_pmos w=6.4u l=0.865u ng=16 as=1.336p ad=1.216p ps=13.88u pd=12.48u
+XAP0 TWB0 DP TWB0 VDDA sg13_lv_pmos w=0.3u l=0.14u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAP1 TWB1 DP TWB1 VDDA sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAP2 TWB2 DP TWB2 VDDA sg13_lv_pmos w=0.3u l=0.335u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAP3 TWB3 DP TWB3 VDDA sg13_lv_pmos w=0.3u l=0.605u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAP4 TWB4 DP TWB4 VDDA sg13_lv_pmos w=0.3u l=1.15u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAP5 TWB5 DP TWB5 VDDA sg13_lv_pmos w=0.6u l=1.15u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
+XAP6 TWB6 DP TWB6 VDDA sg13_lv_pmos w=1.2u l=1.15u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
+XAP7 TWB7 DP TWB7 VDDA sg13_lv_pmos w=2.4u l=1.15u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
+XAP8 TWB8 DP TWB8 VDDA sg13_lv_pmos w=4.8u l=1.15u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
+XAN0 TWI0 DN TWI0 VDDA sg13_lv_pmos w=0.3u l=0.14u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAN1 TWI1 DN TWI1 VDDA sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAN2 TWI2 DN TWI2 VDDA sg13_lv_pmos w=0.3u l=0.335u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAN3 TWI3 DN TWI3 VDDA sg13_lv_pmos w=0.3u l=0.605u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAN4 TWI4 DN TWI4 VDDA sg13_lv_pmos w=0.3u l=1.15u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAN5 TWI5 DN TWI5 VDDA sg13_lv_pmos w=0.6u l=1.15u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
+XAN6 TWI6 DN TWI6 VDDA sg13_lv_pmos w=1.2u l=1.15u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
+XAN7 TWI7 DN TWI7 VDDA sg13_lv_pmos w=2.4u l=1.15u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
+XAN8 TWI8 DN TWI8 VDDA sg13_lv_pmos w=4.8u l=1.15u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
 
-* HA parts, five per unit, on the switched nodes
-XBP0 TWB0 HP TWB0 VDDA sg13_lv_pmos w=0.75u l=0.2u ng=5 as=0.165p ad=0.165p ps=3.1u pd=3.1u
-XBP1 TWB1 HP TWB1 VDDA sg13_lv_pmos w=0.75u l=0.33u ng=5 as=0.165p ad=0.165p ps=3.1u pd=3.1u
-XBP2 TWB2 HP TWB2 VDDA sg13_lv_pmos w=0.75u l=0.6u ng=5 as=0.165p ad=0.165p ps=3.1u pd=3.1u
-XBP3 TWB3 HP TWB3 VDDA sg13_lv_pmos w=1.5u l=0.6u ng=5 as=0.33p ad=0.33p ps=4u pd=4u
-XBP4 TWB4 HP TWB4 VDDA sg13_lv_pmos w=2u l=0.865u ng=5 as=0.44p ad=0.44p ps=4.6u pd=4.6u
-XBP5 TWB5 HP TWB5 VDDA sg13_lv_pmos w=4u l=0.865u ng=10 as=0.88p ad=0.76p ps=9.2u pd=7.8u
-XBP6 TWB6 HP TWB6 VDDA sg13_lv_pmos w=8u l=0.865u ng=20 as=1.64p ad=1.52p ps=17u pd=15.6u
-XBP7 TWB7 HP TWB7 VDDA sg13_lv_pmos w=16u l=0.865u ng=40 as=3.16p ad=3.04p ps=32.6u pd=31.2u
-XBP8 TWB8 HP TWB8 VDDA sg13_lv_pmos w=32u l=0.865u ng=80 as=6.2p ad=6.08p ps=63.8u pd=62.4u
-XBN0 TWI0 HN TWI0 VDDA sg13_lv_pmos w=0.75u l=0.2u ng=5 as=0.165p ad=0.165p ps=3.1u pd=3.1u
-XBN1 TWI1 HN TWI1 VDDA sg13_lv_pmos w=0.75u l=0.33u ng=5 as=0.165p ad=0.165p ps=3.1u pd=3.1u
-XBN2 TWI2 HN TWI2 VDDA sg13_lv_pmos w=0.75u l=0.6u ng=5 as=0.165p ad=0.165p ps=3.1u pd=3.1u
-XBN3 TWI3 HN TWI3 VDDA sg13_lv_pmos w=1.5u l=0.6u ng=5 as=0.33p ad=0.33p ps=4u pd=4u
-XBN4 TWI4 HN TWI4 VDDA sg13_lv_pmos w=2u l=0.865u ng=5 as=0.44p ad=0.44p ps=4.6u pd=4.6u
-XBN5 TWI5 HN TWI5 VDDA sg13_lv_pmos w=4u l=0.865u ng=10 as=0.88p ad=0.76p ps=9.2u pd=7.8u
-XBN6 TWI6 HN TWI6 VDDA sg13_lv_pmos w=8u l=0.865u ng=20 as=1.64p ad=1.52p ps=17u pd=15.6u
-XBN7 TWI7 HN TWI7 VDDA sg13_lv_pmos w=16u l=0.865u ng=40 as=3.16p ad=3.04p ps=32.6u pd=31.2u
-XBN8 TWI8 HN TWI8 VDDA sg13_lv_pmos w=32u l=0.865u ng=80 as=6.2p ad=6.08p ps=63.8u pd=62.4u
+* HA parts, six per unit, on the switched nodes
+XBP0 TWB0 HP TWB0 VDDA sg13_lv_pmos w=1.8u l=0.14u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
+XBP1 TWB1 HP TWB1 VDDA sg13_lv_pmos w=1.8u l=0.2u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
+XBP2 TWB2 HP TWB2 VDDA sg13_lv_pmos w=1.8u l=0.335u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
+XBP3 TWB3 HP TWB3 VDDA sg13_lv_pmos w=1.8u l=0.605u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
+XBP4 TWB4 HP TWB4 VDDA sg13_lv_pmos w=1.8u l=1.15u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
+XBP5 TWB5 HP TWB5 VDDA sg13_lv_pmos w=3.6u l=1.15u ng=12 as=0.792p ad=0.684p ps=9.6u pd=8.16u
+XBP6 TWB6 HP TWB6 VDDA sg13_lv_pmos w=7.2u l=1.15u ng=24 as=1.476p ad=1.368p ps=17.76u pd=16.32u
+XBP7 TWB7 HP TWB7 VDDA sg13_lv_pmos w=14.4u l=1.15u ng=48 as=2.844p ad=2.736p ps=34.08u pd=32.64u
+XBP8 TWB8 HP TWB8 VDDA sg13_lv_pmos w=28.8u l=1.15u ng=96 as=5.58p ad=5.472p ps=66.72u pd=65.28u
+XBN0 TWI0 HN TWI0 VDDA sg13_lv_pmos w=1.8u l=0.14u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
+XBN1 TWI1 HN TWI1 VDDA sg13_lv_pmos w=1.8u l=0.2u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
+XBN2 TWI2 HN TWI2 VDDA sg13_lv_pmos w=1.8u l=0.335u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
+XBN3 TWI3 HN TWI3 VDDA sg13_lv_pmos w=1.8u l=0.605u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
+XBN4 TWI4 HN TWI4 VDDA sg13_lv_pmos w=1.8u l=1.15u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
+XBN5 TWI5 HN TWI5 VDDA sg13_lv_pmos w=3.6u l=1.15u ng=12 as=0.792p ad=0.684p ps=9.6u pd=8.16u
+XBN6 TWI6 HN TWI6 VDDA sg13_lv_pmos w=7.2u l=1.15u ng=24 as=1.476p ad=1.368p ps=17.76u pd=16.32u
+XBN7 TWI7 HN TWI7 VDDA sg13_lv_pmos w=14.4u l=1.15u ng=48 as=2.844p ad=2.736p ps=34.08u pd=32.64u
+XBN8 TWI8 HN TWI8 VDDA sg13_lv_pmos w=28.8u l=1.15u ng=96 as=5.58p ad=5.472p ps=66.72u pd=65.28u
 .ends comparator

@@ -35,7 +35,7 @@ xdn9 SWN9 BN9 VREF VSS bp_driver
 xdn10 SWN10 BN10 VREF VSS bp_driver
 
 * comparator
-xcmp TOPP TOPN CLKC MODE TW0 TW1 TW2 TW3 TW4 TW5 TW6 TW7 TW8 Q QB VDDA VSS comparator
+xcmp TOPP TOPN CLKC MODE TW0 TW1 TW2 TW3 TW4 TW5 TW6 TW7 TW8 Q QB VDDA VREF VSS comparator
 
 * logic and its output buffers
 xlogic CLK SAMPLE RST_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 Q D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 DONE CMP
