@@ -127,6 +127,7 @@ def main():
     print(f"trim_code = {trim_code}")
     print(f"max_error_lsb = {max(abs(error) for error in errors)}")
     print(f"model_error_lsb = {max(abs(code - modelled) for code, modelled in zip(codes, model_codes))}")
+    print(spice.cpu_summary(), flush=True)
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -12,6 +13,11 @@ _FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({_NUMBER})\s*$")
 # "timestep too small" is caught first, as TimestepTooSmall.
 _FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|"
                       r"unable to open|no such vector|failed!|measure .* failed", re.I | re.M)
+
+
+# processor time of the ngspice runs of this process, s
+_cpu = {"seconds": 0.0, "runs": 0}
+_cpu_lock = threading.Lock()
 
 
 class SimulationError(RuntimeError):
@@ -55,18 +61,32 @@ def run_log(deck, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"OMP_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    # wait4 gives this one child's processor time, also with runs in threads
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w+") as output:
+        child = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                 env=os.environ | {"OMP_NUM_THREADS": "1"})
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+        output.seek(0)
+        log = output.read()
+    with _cpu_lock:
+        _cpu["seconds"] += usage.ru_utime + usage.ru_stime
+        _cpu["runs"] += 1
     if re.search(r"timestep too small", log, re.I):
         raise TimestepTooSmall(f"ngspice stopped on {path}: timestep too small")
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exit code {done.returncode} on {path}")
+    if child.returncode != 0:
+        raise SimulationError(f"ngspice exit code {child.returncode} on {path}")
     failure = _FAILURE.search(log)
     if failure:
         raise SimulationError(f"ngspice failed on {path}: {failure[0].strip()}")
     return log
+
+
+def cpu_summary():
+    """Line with the processor time and count of the ngspice runs made so far."""
+    with _cpu_lock:
+        return f"ngspice CPU: {_cpu['seconds']:.1f} s in {_cpu['runs']} runs"
 
 
 def run(deck, folder, name, names=None):

@@ -33,3 +33,17 @@ def test_stalled_run_is_taken_again_at_the_next_step(tmp_path, capsys):
     assert "rerun at a step limit of 1n" in capsys.readouterr().out
     with pytest.raises(spice.TimestepTooSmall):
         spice.run_stepped(deck, tmp_path, "stepped", ("20n", "5n"))
+
+
+def test_each_run_adds_its_processor_time(tmp_path):
+    def counted():
+        seconds, runs = spice.cpu_summary().removeprefix("ngspice CPU: ").split(" s in ")
+        return float(seconds), int(runs.split()[0])
+
+    before_seconds, before_runs = counted()
+    deck = "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nlet middle = v(b)\nprint middle\n.endc\n.end\n"
+    assert spice.run(deck, tmp_path, "divider", ["middle"])["middle"] == pytest.approx(0.5)
+    after_seconds, after_runs = counted()
+    assert after_runs == before_runs + 1
+    assert after_seconds >= before_seconds
+    assert "middle" in (tmp_path / "divider.log").read_text()
