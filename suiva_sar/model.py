@@ -140,6 +140,28 @@ def ideal_parameters(vref=1.0, seed=1):
     return parameters
 
 
+def gain_error_pct(parameters):
+    """Gain error of the converter from the measured array steps, against the ideal 512-unit array, %.
+
+    Each ideal step is its capacitor's share of VREF over the 512 units of one side, the top-plate
+    parasitic's unit included. A plate that falls short of its ideal steps takes more codes for the
+    same input, so a short array reads as a positive gain error.
+    """
+    names = ["vref"] + [f"step_{side}_{k}" for side in "pn" for k in range(1, STEPS + 1)]
+    missing = [name for name in names if name not in parameters]
+    if missing:
+        raise ValueError(f"gain error needs {', '.join(missing)}")
+    if any(isinstance(parameters[name], bool) or not isinstance(parameters[name], numbers.Real) for name in names):
+        raise ValueError("gain error needs numbers for vref and every step")
+    vref, *measured = (float(parameters[name]) for name in names)
+    if not all(math.isfinite(value) for value in measured + [vref]) or vref <= 0:
+        raise ValueError(f"gain error needs finite steps and a positive vref, got vref {vref}")
+    if any(value <= 0 for value in measured):
+        raise ValueError("every measured step must be positive")
+    ideal = 2 * sum(CAPACITORS_CU) * vref / TOTAL_CU
+    return (ideal / sum(measured) - 1) * 100
+
+
 def stdcell_models():
     """Return the kit's Verilog models of the standard cells, which the logic places by name."""
     if not os.environ.get("PDK_ROOT"):

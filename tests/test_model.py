@@ -379,3 +379,55 @@ def test_garbled_parameter_file_fails_to_read(tmp_path):
             model.read_parameters(path)
     with pytest.raises(ValueError):
         model.read_parameters(tmp_path / "missing.params")
+
+
+# gain error from the measured steps
+def test_gain_error_of_the_ideal_array_is_zero():
+    assert model.gain_error_pct(model.ideal_parameters()) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_gain_error_of_a_known_short_array():
+    # 8.5 fF of excess parasitic on the 7168 fF of one side shortens every step alike
+    parameters = model.ideal_parameters(vref=0.9)
+    short = 7168 / (7168 + 8.5)
+    for side in "pn":
+        for k in range(1, model.STEPS + 1):
+            parameters[f"step_{side}_{k}"] *= short
+    assert model.gain_error_pct(parameters) == pytest.approx(8.5 / 7168 * 100, rel=1e-9)
+    assert model.gain_error_pct(parameters) == pytest.approx(0.1186, abs=1e-4)
+
+
+def test_gain_error_catches_a_factor_of_two():
+    # steps taken over 1024 units instead of 512, or one side counted twice
+    halved = model.ideal_parameters()
+    for side in "pn":
+        for k in range(1, model.STEPS + 1):
+            halved[f"step_{side}_{k}"] /= 2
+    assert model.gain_error_pct(halved) == pytest.approx(100.0)
+    one_side = model.ideal_parameters()
+    for k in range(1, model.STEPS + 1):
+        one_side[f"step_n_{k}"] *= 3
+    assert model.gain_error_pct(one_side) == pytest.approx(-50.0)
+
+
+def test_gain_error_weighs_each_side_and_step():
+    parameters = model.ideal_parameters()
+    parameters["step_p_1"] -= 1e-3
+    parameters["step_n_10"] += 1e-3
+    assert model.gain_error_pct(parameters) == pytest.approx(0.0, abs=1e-9)
+    parameters["step_n_10"] -= 2e-3
+    total = 2 * sum(CAPACITORS_CU) / 512
+    assert model.gain_error_pct(parameters) == pytest.approx((total / (total - 2e-3) - 1) * 100)
+
+
+@pytest.mark.parametrize("change", [{"step_p_3": None}, {"vref": None}, {"step_n_10": float("nan")},
+                                    {"step_p_1": "0.42"}, {"step_n_2": -0.26}, {"vref": 0.0}])
+def test_gain_error_refuses_missing_or_garbled_steps(change):
+    parameters = model.ideal_parameters()
+    for name, value in change.items():
+        if value is None:
+            del parameters[name]
+        else:
+            parameters[name] = value
+    with pytest.raises(ValueError):
+        model.gain_error_pct(parameters)
