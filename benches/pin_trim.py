@@ -23,8 +23,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from dc_codes import converter_deck  # noqa: E402
 
 VOTES = 7
-# The offset at the shifted word lies within one step below zero, well inside this bracket.
-BRACKET = (-6e-3, 6e-3)
+# The search ends on a code whose shifted word decides 0 at zero input while the word below decides
+# 1, so the offset at the shifted word lies within one step below zero. The bracket of the input
+# threshold holds that step (2.3 mV at most, at ff_hot) with 0.2 mV over either end, 32 resolution
+# steps, two converter runs fewer than the old +-6 mV bracket, which stays as the fallback.
+BRACKET = (-0.2e-3, 3.0e-3)
+WIDE = (-6e-3, 6e-3)
 RESOLUTION = 0.1e-3
 
 TCLK = 1 / 600e3
@@ -92,7 +96,8 @@ def main():
     print(f"pin trim bench at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
     code = trim.search_trim(bench.votes, votes=VOTES)
     print(f"pin search: found TRIM {code}", flush=True)
-    offset = comparator.bisect_offsets(bench.decide_many(code), {"found": BRACKET}, RESOLUTION)["found"]
+    offset = comparator.bisect_offsets(bench.decide_many(code), {"found": BRACKET}, RESOLUTION,
+                                       wide={"found": WIDE})["found"]
     shift = trim.shift_v(code, os.environ["SIGNOFF_CORNER"])
     print(f"offset through the pins at TRIM {code}, shifted word: {offset * 1e3:.3f} mV", flush=True)
     print(f"shift of TRIM {code} from the array model: {shift * 1e3:.3f} mV", flush=True)
@@ -100,6 +105,7 @@ def main():
     print(f"offset_tester_mv = {offset * 1e3:.6g}")
     print(f"offset_after_mv = {abs(offset + shift) * 1e3:.6g}")
     print(f"converter runs: {bench.runs}", flush=True)
+    print(spice.cpu_summary(), flush=True)
 
 
 if __name__ == "__main__":

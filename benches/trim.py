@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Comparator trim search and residual offset"""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -16,13 +17,27 @@ COARSE = 0.5e-3
 RESIDUAL = 3.2e-3
 NARROW = 8e-3
 WIDE = 90e-3
+# Bit weights come from differences of offsets a fraction of a millivolt apart, so the words with a
+# bit toggled, and the found code's word they are toggled from, are bisected finer: 0.0125 mV is
+# 0.034 unit at ss_cold, against the 0.125 unit budget.
+BIT_FINE = 0.0125e-3
+
+# Margins of the brackets taken from the end of the search, V. The search leaves the part's own
+# offset within one shifted step; a word far from the found code adds the array model's error,
+# taken as a share of the distance. LA and the 29 mV common mode add their own shift.
+SEARCH_MARGIN = 0.4e-3
+MODEL_SPREAD = 0.05
+SHIFT_MARGIN = 3e-3
+LA_SPREAD = 0.25
 
 # Offsets forced onto the input at the edge of the reach that the trim must cover. An input
 # offset adds to the comparator's own, so the search then ends near an end of the table.
 FORCED = {"forced_pos": 30e-3, "forced_neg": -30e-3}
 
-# The nominal run measures these codes finely, for the steps and for the fit of the array model.
+# The nominal run measures these codes finely, for the steps and for the fit of the array model,
+# and these codes in LA for the fit of the LA array model.
 FIT_CODES = (8, 24)
+LA_FIT_CODES = (0, 8, 24, 31)
 
 # forced offsets of the sweep outside CI (TRIM_SWEEP set), V
 SWEEP = tuple(step * 5e-3 for step in range(-6, 7))
@@ -191,6 +206,32 @@ def predicted(word, forced=0.0, found=None):
     return (centre - NARROW, centre + NARROW)
 
 
+def searched(word, code, resolution, forced=0.0, found=None, margin=SEARCH_MARGIN, spread=MODEL_SPREAD):
+    """Bracket of input voltages around the threshold at a word, from where the search ended.
+
+    The search ends on code c when the shifted word of c decides 0 at zero input and that of c - 1
+    decides 1, so the part's own offset, forced offset included, lies between -T(shifted c - 1) and
+    -T(shifted c). The bracket holds that interval moved to the word, with margin and a share spread
+    of the distance either side, and is widened to a power of two times the resolution, because the
+    bisection takes as many steps either way. A search that ended on an end code bounds one side
+    only, so the bracket is then the one that predicted gives around the part's found code (found,
+    where it is not code).
+    """
+    model = trim.ARRAY_MODEL.get(os.environ.get("SIGNOFF_CORNER"))
+    if model is None:
+        return (-WIDE, WIDE)
+    if not 0 < code < trim.PIN_CODES - 1:
+        return predicted(word, forced, found=code if found is None else found)
+    here = trim.trim_offset(word, model)
+    low = trim.trim_offset(trim.array_word(code, shifted=True), model) - here
+    high = trim.trim_offset(trim.array_word(code - 1, shifted=True), model) - here
+    distance = abs(here - trim.trim_offset(normal_word(code), model))
+    pad = margin + spread * distance
+    width = resolution * 2 ** math.ceil(math.log2((high - low + 2 * pad) / resolution))
+    centre = (low + high) / 2
+    return (centre - width / 2, centre + width / 2)
+
+
 def sweep(bench):
     """Residual after the search for each forced offset of SWEEP, the worst printed as a figure."""
     forced = {f"forced{index}": volts for index, volts in enumerate(SWEEP)}
@@ -253,48 +294,114 @@ def main():
     # offsets by bisection of the input, every key in one transient per step
     # The mode and common-mode shifts are taken at the found code on every sample; the end and
     # middle codes need only the coarse step, except on the nominal circuit, which also measures
-    # the steps and the codes of the fit finely.
+    # the steps and the codes of the fits finely, the found code's word with each bit toggled, and
+    # a few codes in LA.
+    found_resolution = BIT_FINE if nominal else FINE
+    code_resolution = FINE if nominal else COARSE
+    word = normal_word(code)
     settings = {
-        "found": (normal_word(code), comparator.TRIM_CM, "ha"),
-        "ha_first": (normal_word(code), comparator.HA_FIRST_CM, "ha"),
-        "la": (normal_word(code), comparator.TRIM_CM, "la"),
+        "found": (word, comparator.TRIM_CM, "ha"),
+        "ha_first": (word, comparator.HA_FIRST_CM, "ha"),
+        "la": (word, comparator.TRIM_CM, "la"),
     }
-    brackets = {"found": (-RESIDUAL, RESIDUAL), "ha_first": (-NARROW, NARROW), "la": (-NARROW, NARROW)}
-    resolution = {"found": FINE, "ha_first": SHIFT, "la": SHIFT}
+    brackets = {
+        "found": searched(word, code, found_resolution),
+        "ha_first": searched(word, code, SHIFT, margin=SHIFT_MARGIN),
+        "la": searched(word, code, SHIFT, margin=SHIFT_MARGIN),
+    }
+    resolution = {"found": found_resolution, "ha_first": SHIFT, "la": SHIFT}
     measured = {0, trim.MID_CODE, trim.PIN_CODES - 1}
     if nominal:
         measured |= {pin for pair in comparator.step_pairs() for pin in pair} | set(FIT_CODES)
     for pin in sorted(measured):
         settings[f"code{pin}"] = (normal_word(pin), comparator.TRIM_CM, "ha")
-        brackets[f"code{pin}"] = predicted(normal_word(pin), found=code)
-        resolution[f"code{pin}"] = FINE if nominal else COARSE
+        brackets[f"code{pin}"] = searched(normal_word(pin), code, code_resolution)
+        resolution[f"code{pin}"] = code_resolution
     for key in FORCED:
         if key in codes:
             settings[key] = (normal_word(codes[key]), comparator.TRIM_CM, "ha", FORCED[key])
-            brackets[key] = predicted(normal_word(codes[key]), FORCED[key], found=code)
+            brackets[key] = searched(normal_word(codes[key]), codes[key], FINE, forced=FORCED[key], found=code)
             resolution[key] = FINE
-    # Each bracket is narrow around what the array model expects; a threshold outside it, from a
-    # large mismatch or a model not yet fitted to the circuit, is taken again in the wide bracket.
-    wide = dict.fromkeys(settings, (-WIDE, WIDE))
-    offsets = comparator.bisect_offsets(bench.decide_many(settings), brackets, resolution, wide)
+    if nominal:
+        for bit, toggled in trim.toggled_words(word).items():
+            settings[f"bit{bit}"] = (toggled, comparator.TRIM_CM, "ha")
+            brackets[f"bit{bit}"] = searched(toggled, code, BIT_FINE)
+            resolution[f"bit{bit}"] = BIT_FINE
+        for pin in LA_FIT_CODES:
+            settings[f"la_code{pin}"] = (normal_word(pin), comparator.TRIM_CM, "la")
+            brackets[f"la_code{pin}"] = searched(normal_word(pin), code, SHIFT, margin=SHIFT_MARGIN, spread=LA_SPREAD)
+            resolution[f"la_code{pin}"] = SHIFT
+    offsets = measure(bench, settings, brackets, resolution)
     for key, volts in offsets.items():
-        if key.startswith("code"):
-            pin = int(key[4:])
-            print(f"offset at code {pin} (word {normal_word(pin)}): {volts * 1e3:.3f} mV", flush=True)
-        else:
-            print(f"offset at {key}: {volts * 1e3:.3f} mV", flush=True)
+        print(f"{offset_label(key, settings[key][0])}: {volts * 1e3:.3f} mV", flush=True)
 
     figures = comparator.trim_figures(offsets, code)
 
-    # fit the array model to the nominal offsets, for suiva_sar/trim.py
+    # fit the array models and the bit weights to the nominal offsets, for suiva_sar/trim.py
     if nominal:
-        fit = trim.fit_model([(normal_word(int(key[4:])), volts) for key, volts in offsets.items()
-                              if key.startswith("code")])
-        print(f"array model: A = {fit['fixed']:.2f} units, K = {fit['slope'] * 1e3:.3f} mV, "
-              f"rms error {fit['rms'] * 1e3:.3f} mV", flush=True)
+        figures.update(fit_figures(offsets, settings))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"ngspice runs: {bench.runs}", flush=True)
+    print(spice.cpu_summary(), flush=True)
+
+
+def offset_label(key, word):
+    """Line label of a measured offset, in the forms that trim.read_offsets reads."""
+    if key.startswith("code"):
+        return f"offset at code {key[4:]} (word {word})"
+    if key.startswith("la_code"):
+        return f"offset in LA at code {key[7:]} (word {word})"
+    if key.startswith("bit"):
+        return f"offset at bit {key[3:]} toggled (word {word})"
+    return f"offset at {key}"
+
+
+def measure(bench, settings, brackets, resolution):
+    """Bisect every key's offset, each distinct state once, at the finest resolution asked of it.
+
+    Keys whose states coincide (a code that the search found, a toggled bit that gives a table word)
+    share the run of the key with the finest resolution. Each bracket is narrow around what the
+    search and the array model expect; a threshold outside it, from a large mismatch or a model not
+    yet fitted to the circuit, is taken again in the wide bracket.
+    """
+    first = {}
+    for key in sorted(settings, key=lambda key: resolution[key]):
+        first.setdefault(settings[key], key)
+    runs = sorted(set(first.values()), key=list(settings).index)
+    offsets = comparator.bisect_offsets(bench.decide_many({key: settings[key] for key in runs}),
+                                        {key: brackets[key] for key in runs}, {key: resolution[key] for key in runs},
+                                        dict.fromkeys(runs, (-WIDE, WIDE)))
+    # Brackets no longer sit on one grid, so round off the last bits that would make equal offsets differ.
+    return {key: round(offsets[first[settings[key]]], 9) for key in settings}
+
+
+def fit_figures(offsets, settings):
+    """A and K in HA and LA, and each bit's weight, from the offsets of the nominal circuit."""
+    ha = [(settings[key][0], volts) for key, volts in offsets.items() if key.startswith("code")]
+    la = [(settings[key][0], volts) for key, volts in offsets.items() if key.startswith("la_code")]
+    la.append((settings["la"][0], offsets["la"]))
+    toggles = [(settings[key][0], volts) for key, volts in offsets.items() if key.startswith("bit")]
+    figures = {}
+    for mode, points in (("ha", ha), ("la", la)):
+        fit = trim.fit_model(sorted(set(points)))
+        label = "array model" if mode == "ha" else "LA array model"
+        print(f"{label}: A = {fit['fixed']:.2f} units, K = {fit['slope'] * 1e3:.3f} mV, "
+              f"rms error {fit['rms'] * 1e3:.3f} mV", flush=True)
+        figures[f"k_{mode}_mv"] = fit["slope"] * 1e3
+        figures[f"a_{mode}_units"] = fit["fixed"]
+
+    # each weight against the unit bit, from the codes, the found word and its toggles
+    points = sorted(set(ha + toggles + [(settings["found"][0], offsets["found"])]))
+    fit = trim.fit_bit_weights(points)
+    print(f"array model with fitted weights: A = {fit['fixed']:.2f} units, K = {fit['slope'] * 1e3:.3f} mV, "
+          f"rms error {fit['rms'] * 1e3:.3f} mV", flush=True)
+    for bit, (weight, error) in enumerate(zip(fit["bits"], trim.bit_errors(fit["bits"]))):
+        print(f"bit {bit} weight: {weight:.3f} units, nominal {trim.BIT_UNITS[bit]:g}, error {error:+.3f}",
+              flush=True)
+        figures[f"bit{bit}_units"] = weight
+    figures["bit_error_units"] = trim.bit_error(fit["bits"])
+    return figures
 
 
 if __name__ == "__main__":

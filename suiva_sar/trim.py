@@ -3,6 +3,8 @@
 import math
 import re
 
+import numpy as np
+
 PIN_CODES = 32
 ARRAY_BITS = 9
 MID_CODE = PIN_CODES // 2
@@ -322,8 +324,9 @@ def fit_model(points, bits=BIT_UNITS, free_bits=(), fixed_range=(5.0, 500.0)):
 
     Returns {"fixed": A, "slope": K, "offset": V0, "rms": fit error in V, "bits": the weights}.
     For each A the fit is linear in V0 and K, and A is found by a golden-section search. The
-    weights of free_bits are fitted too, one after another over a few rounds, within half and
-    twice their given value; they need words that set and clear each of them.
+    weights of free_bits are fitted too, together with A, K and V0 by damped Gauss-Newton steps
+    from that fit, within half and twice their given value; they need words that set and clear
+    each of them.
     """
     points = [(int(word), float(value)) for word, value in points]
     if len({word_units(word, bits) for word, _ in points}) < 3 + len(free_bits):
@@ -340,19 +343,12 @@ def fit_model(points, bits=BIT_UNITS, free_bits=(), fixed_range=(5.0, 500.0)):
         offset = mean_y - slope * mean_x
         return sum((offset + slope * x - y) ** 2 for x, y in zip(xs, ys)), slope, offset
 
-    def best_fixed(weights):
-        return math.exp(_golden(lambda log_fixed: linear(math.exp(log_fixed), weights)[0],
-                                *map(math.log, fixed_range)))
-
-    # fit A, then each free weight in turn
+    # fit A with the given weights, then the free weights with A, K and V0
     weights = list(bits)
-    for _ in range(4 if free_bits else 1):
-        for bit in free_bits:
-            def error(weight, bit=bit):
-                trial = weights[:bit] + [weight] + weights[bit + 1:]
-                return linear(best_fixed(trial), trial)[0]
-            weights[bit] = _golden(error, bits[bit] / 2, bits[bit] * 2, rounds=30)
-    fixed = best_fixed(weights)
+    fixed = math.exp(_golden(lambda log_fixed: linear(math.exp(log_fixed), weights)[0], *map(math.log, fixed_range)))
+    if free_bits:
+        _, slope, offset = linear(fixed, weights)
+        fixed, weights = _refine(points, weights, free_bits, offset, slope, fixed, fixed_range)
     error, slope, offset = linear(fixed, weights)
     if slope <= 0:
         raise ValueError(f"offsets do not fall with the word: K = {slope * 1e3:.3f} mV")
@@ -360,21 +356,117 @@ def fit_model(points, bits=BIT_UNITS, free_bits=(), fixed_range=(5.0, 500.0)):
             "bits": tuple(weights)}
 
 
-_BENCH_OFFSET = re.compile(r"^offset at code (\d+) \(word (\d+)\): ([-+]?\d+\.\d+) mV$")
+def _refine(points, weights, free_bits, offset, slope, fixed, fixed_range, rounds=100):
+    """Levenberg-Marquardt steps on V0, K, A and the free weights; returns A and the weights."""
+    words = np.array([word for word, _ in points])
+    values = np.array([value for _, value in points])
+    set_bits = np.array([[word >> bit & 1 for bit in range(len(weights))] for word in words], dtype=float)
+    free = list(free_bits)
+    limits = np.array([(weights[bit] / 2, weights[bit] * 2) for bit in free])
+
+    def unpack(theta):
+        full = np.array(weights, dtype=float)
+        full[free] = theta[3:]
+        return theta[0], theta[1], theta[2], full
+
+    def residuals(theta):
+        offset, slope, fixed, full = unpack(theta)
+        units = set_bits @ full
+        return offset + slope * np.log((fixed + full.sum() - units) / (fixed + units)) - values
+
+    def jacobian(theta):
+        _, slope, fixed, full = unpack(theta)
+        units = set_bits @ full
+        upper, lower = fixed + full.sum() - units, fixed + units
+        columns = [np.ones_like(units), np.log(upper / lower), slope * (1 / upper - 1 / lower)]
+        columns += [slope * ((1 - set_bits[:, bit]) / upper - set_bits[:, bit] / lower) for bit in free]
+        return np.column_stack(columns)
+
+    theta = np.array([offset, slope, fixed] + [weights[bit] for bit in free], dtype=float)
+    damping = 1e-3
+    cost = float(residuals(theta) @ residuals(theta))
+    for _ in range(rounds):
+        matrix, error = jacobian(theta), residuals(theta)
+        normal = matrix.T @ matrix
+        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -matrix.T @ error)
+        trial = theta + step
+        trial[2] = min(max(trial[2], fixed_range[0]), fixed_range[1])
+        trial[3:] = np.clip(trial[3:], limits[:, 0], limits[:, 1])
+        trial_cost = float(residuals(trial) @ residuals(trial))
+        if trial_cost < cost:
+            converged = cost - trial_cost <= 1e-12 * max(cost, 1e-30)
+            theta, cost, damping = trial, trial_cost, damping / 3
+            if converged:
+                break
+        else:
+            damping *= 4
+            if damping > 1e8:
+                break
+    _, _, fixed, full = unpack(theta)
+    return float(fixed), [float(weight) for weight in full]
 
 
-def read_offsets(text):
-    """(word, offset in V) pairs from the lines that the nominal trim bench prints for the fit."""
+# the bit held while the others are fitted, and the largest miss of a weight that the table may ignore, units
+HELD_BIT = 2
+BIT_BUDGET_UNITS = 0.125
+
+
+def toggled_words(word, bits=ARRAY_BITS):
+    """The word with each bit in turn set or cleared, {bit: word}."""
+    return {bit: word ^ (1 << bit) for bit in range(bits)}
+
+
+def fit_bit_weights(points, bits=BIT_UNITS):
+    """Fit the array model with every bit's weight free, the weights in units of the nominal array.
+
+    A and the weights scale together in the log ratio, so one weight is held in the fit, and the
+    weights and A are then scaled so that the weights add up to the nominal total. A weight is then
+    read against the whole array rather than against the small held bit, whose own 0.4 mV step
+    would set the scale of bit 8 to within about 2%.
+    """
+    free = tuple(bit for bit in range(len(bits)) if bit != HELD_BIT)
+    fit = fit_model(points, bits=bits, free_bits=free)
+    scale = sum(bits) / sum(fit["bits"])
+    return fit | {"fixed": fit["fixed"] * scale, "bits": tuple(weight * scale for weight in fit["bits"])}
+
+
+def bit_errors(weights, bits=BIT_UNITS):
+    """Measured minus nominal weight of each bit, units."""
+    if len(weights) != len(bits):
+        raise ValueError(f"expected {len(bits)} weights, got {len(weights)}")
+    return [float(measured) - nominal for measured, nominal in zip(weights, bits)]
+
+
+def bit_error(weights, bits=BIT_UNITS):
+    """Largest |measured - nominal| weight over the bits, units."""
+    return max(abs(error) for error in bit_errors(weights, bits))
+
+
+_BENCH_OFFSET = {
+    "ha": re.compile(r"^offset at code (\d+) \(word (\d+)\): ([-+]?\d+\.\d+) mV$"),
+    "la": re.compile(r"^offset in LA at code (\d+) \(word (\d+)\): ([-+]?\d+\.\d+) mV$"),
+    "bits": re.compile(r"^offset at bit (\d+) toggled \(word (\d+)\): ([-+]?\d+\.\d+) mV$"),
+}
+_BENCH_PREFIX = {"ha": "offset at code", "la": "offset in LA at code", "bits": "offset at bit"}
+
+
+def read_offsets(text, kind="ha"):
+    """(word, offset in V) pairs from the lines that the nominal trim bench prints for the fit.
+
+    kind "ha" reads the codes in HA, "la" the codes in LA and "bits" the words with one bit toggled
+    from the found code's word, all at the trim common mode.
+    """
+    pattern, prefix = _BENCH_OFFSET[kind], _BENCH_PREFIX[kind]
     points = []
     for line in text.splitlines():
-        if not line.startswith("offset at code"):
+        if not line.startswith(prefix):
             continue
-        match = _BENCH_OFFSET.match(line.strip())
+        match = pattern.match(line.strip())
         if not match:
             raise ValueError(f"unreadable offset line: {line!r}")
         points.append((int(match[2]), float(match[3]) * 1e-3))
     if not points:
-        raise ValueError("no offsets at codes in the bench log")
+        raise ValueError(f"no lines '{prefix} ...' in the bench log")
     return points
 
 

@@ -1,5 +1,6 @@
 """Comparator bench helper tests"""
 
+import math
 import shutil
 from pathlib import Path
 
@@ -306,3 +307,77 @@ def test_stalled_runs_climb_the_whole_ladder_then_fail(monkeypatch, tmp_path):
     with pytest.raises(comparator.Undecided):
         bench.decisions([state, state])
     assert tried == ["5n", "2n", "0.7n"]
+
+
+# brackets from the end of the search, and keys that share a state
+def test_searched_bracket_holds_the_interval_the_search_leaves(monkeypatch):
+    bench = load_trim_bench()
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    model = trim.ARRAY_MODEL["tt"]
+    for code in (9, 15, 16, 23):
+        for word in (trim.TABLE[code], trim.TABLE[0], trim.TABLE[31]):
+            low, high = bench.searched(word, code, bench.FINE)
+            inner = (trim.trim_offset(trim.SHIFTED_TABLE[code], model) - trim.trim_offset(word, model),
+                     trim.trim_offset(trim.SHIFTED_TABLE[code - 1], model) - trim.trim_offset(word, model))
+            distance = abs(trim.trim_offset(word, model) - trim.trim_offset(trim.TABLE[code], model))
+            pad = bench.SEARCH_MARGIN + bench.MODEL_SPREAD * distance
+            assert low + pad <= inner[0] + 1e-12 and inner[1] <= high - pad + 1e-12
+            assert (low + high) / 2 == pytest.approx(sum(inner) / 2)
+            steps = math.log2((high - low) / bench.FINE)
+            assert steps == pytest.approx(round(steps))
+            assert 2 ** (round(steps) - 1) * bench.FINE < inner[1] - inner[0] + 2 * pad
+    # the found code's own word: threshold between minus the shift and the step below, about zero
+    low, high = bench.searched(trim.TABLE[16], 16, bench.FINE)
+    assert low < -trim.shift_v(16, "tt") and high > 0 and high - low <= 3.2e-3
+
+
+def test_searched_bracket_after_an_end_code_is_the_predicted_one(monkeypatch):
+    bench = load_trim_bench()
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff_hot")
+    word = trim.TABLE[trim.PIN_CODES - 1]
+    assert bench.searched(word, trim.PIN_CODES - 1, bench.FINE, forced=30e-3, found=16) == \
+        bench.predicted(word, 30e-3, found=16)
+    assert bench.searched(trim.TABLE[0], 0, bench.FINE, found=16) == bench.predicted(trim.TABLE[0], found=16)
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit_corner")
+    assert bench.searched(trim.TABLE[3], 3, bench.FINE) == (-bench.WIDE, bench.WIDE)
+
+
+def test_keys_of_one_state_share_one_bisection_at_the_finer_resolution():
+    bench_module = load_trim_bench()
+    calls = []
+
+    class Fake:
+        def decide_many(self, settings):
+            def decide(points):
+                calls.append(sorted(key for key, _ in points))
+                return {(key, vid): int(vid + {256: 0.4e-3, 0: 29.8e-3}[settings[key][0]] > 0) for key, vid in points}
+            return decide
+
+    settings = {"found": (256, 1e-3, "ha"), "code16": (256, 1e-3, "ha"), "code0": (0, 1e-3, "ha"),
+                "bit8": (0, 1e-3, "ha")}
+    brackets = {"found": (-3.2e-3, 3.2e-3), "code16": (-8e-3, 8e-3), "code0": (-38e-3, -22e-3),
+                "bit8": (-33.6e-3, -27.2e-3)}
+    resolution = {"found": 0.05e-3, "code16": 0.5e-3, "code0": 0.5e-3, "bit8": 0.0125e-3}
+    offsets = bench_module.measure(Fake(), settings, brackets, resolution)
+    assert offsets["found"] == offsets["code16"] == pytest.approx(0.4e-3, abs=0.026e-3)
+    assert offsets["code0"] == offsets["bit8"] == pytest.approx(29.8e-3, abs=0.0063e-3)
+    assert all("code16" not in keys and "code0" not in keys for keys in calls)
+    assert len(calls) == 9
+
+
+def test_pin_bracket_holds_every_shifted_step_at_every_corner():
+    import importlib.util
+    import sys
+    sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
+    spec = importlib.util.spec_from_file_location("pin_trim", Path(__file__).parent.parent / "benches" / "pin_trim.py")
+    pin = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(pin)
+    low, high = pin.BRACKET
+    assert round((high - low) / pin.RESOLUTION) == 32
+    for corner, model in trim.ARRAY_MODEL.items():
+        for code in range(1, trim.PIN_CODES - 1):
+            # threshold at the shifted word of the found code, between zero and one shifted step
+            step = (trim.trim_offset(trim.SHIFTED_TABLE[code - 1], model)
+                    - trim.trim_offset(trim.SHIFTED_TABLE[code], model))
+            assert low <= -0.2e-3 and step + 0.2e-3 <= high, (corner, code, step)
+    assert pin.WIDE[0] < low and pin.WIDE[1] > high

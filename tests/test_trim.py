@@ -409,3 +409,116 @@ def test_fit_recovers_the_fine_bits():
     assert trim.fit_model(points)["rms"] > 10 * fit["rms"]
     with pytest.raises(ValueError):
         trim.fit_model([(word, value) for word, value in points if not word & 1], free_bits=(0, 1))
+
+
+# bit weights from toggled words
+
+def bench_log(corner, model, weights, untrimmed=0.3e-3, found=16, la_scale=None):
+    """Lines of a nominal trim bench log whose offsets follow an array with these weights."""
+    def offset(word, slope=model["slope"]):
+        return untrimmed + slope * trim.log_ratio(word, model["fixed"], weights)
+
+    lines = [f"trim bench at {corner}, seed none", f"offset at found: {offset(TABLE[found]) * 1e3:.4f} mV"]
+    for code in (0, 1, 8, 15, 16, 24, 30, 31):
+        lines.append(f"offset at code {code} (word {TABLE[code]}): {offset(TABLE[code]) * 1e3:.4f} mV")
+    for bit, word in trim.toggled_words(TABLE[found]).items():
+        lines.append(f"offset at bit {bit} toggled (word {word}): {offset(word) * 1e3:.4f} mV")
+    if la_scale:
+        for code in (0, 8, 24, 31):
+            value = offset(TABLE[code], model["slope"] * la_scale)
+            lines.append(f"offset in LA at code {code} (word {TABLE[code]}): {value * 1e3:.4f} mV")
+    return "\n".join(lines) + "\n"
+
+
+def load_generator():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "tools" / "gen_trim_table.py"
+    spec = importlib.util.spec_from_file_location("gen_trim_table", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_toggled_words_set_and_clear_each_bit():
+    assert trim.toggled_words(256) == {0: 257, 1: 258, 2: 260, 3: 264, 4: 272, 5: 288, 6: 320, 7: 384, 8: 0}
+    assert all(bin(word ^ 255).count("1") == 1 for word in trim.toggled_words(255).values())
+
+
+def test_bit_error_takes_the_largest_miss_in_both_orders():
+    nominal = trim.BIT_UNITS
+    low = nominal[:7] + (nominal[7] - 0.2, nominal[8] + 0.1)
+    high = nominal[:7] + (nominal[7] + 0.1, nominal[8] - 0.3)
+    assert trim.bit_error(low) == pytest.approx(0.2)
+    assert trim.bit_error(high) == pytest.approx(0.3)
+    assert trim.bit_errors(high)[8] == pytest.approx(-0.3)
+    with pytest.raises(ValueError):
+        trim.bit_error(nominal[:8])
+
+
+def test_bit_weights_recovered_from_toggled_words():
+    # the same total as the nominal array, so the weights read as they were drawn
+    weights = (0.30, 0.43, 1.0, 2.05, 3.9, 8.0, 16.3, 31.478, 64.3)
+    assert sum(weights) == pytest.approx(sum(trim.BIT_UNITS))
+    model = {"fixed": 128.0, "slope": 51e-3}
+    text = bench_log("ff_hot", model, weights)
+    fit = trim.fit_bit_weights(sorted(set(trim.read_offsets(text) + trim.read_offsets(text, "bits"))))
+    assert fit["bits"] == pytest.approx(weights, abs=0.01)
+    assert fit["fixed"] == pytest.approx(128.0, rel=1e-3)
+    assert fit["slope"] == pytest.approx(51e-3, rel=1e-3)
+    assert trim.bit_error(fit["bits"]) == pytest.approx(0.522, abs=0.01)
+
+
+def test_bit_weights_follow_the_whole_array_not_the_held_bit():
+    # every bit 1% heavier than drawn is the same array as the drawn one with A 1% larger
+    model = {"fixed": 128.0, "slope": 43e-3}
+    heavier = tuple(weight * 1.01 for weight in trim.BIT_UNITS)
+    text = bench_log("tt", {"fixed": 128.0 * 1.01, "slope": 43e-3}, heavier)
+    fit = trim.fit_bit_weights(sorted(set(trim.read_offsets(text) + trim.read_offsets(text, "bits"))))
+    assert fit["bits"] == pytest.approx(trim.BIT_UNITS, abs=0.01)
+    assert fit["fixed"] == pytest.approx(model["fixed"], rel=1e-3)
+
+
+def test_generator_builds_tables_from_weights_that_miss():
+    generator = load_generator()
+    # bit 8 0.4 unit heavy and bit 7 0.4 unit light, the carry at the middle code 0.8 unit wide
+    weights = trim.BIT_UNITS[:7] + (31.6, 64.4)
+    logs = {corner: bench_log(corner, model, weights, la_scale=1.1) for corner, model in ARRAY_MODEL.items()}
+    fits, misses = generator.fit_bits(logs)
+    for corner in ARRAY_MODEL:
+        assert [bit for bit, _ in misses[corner]] == [7, 8]
+        assert [error for _, error in misses[corner]] == pytest.approx([-0.4, 0.4], abs=0.01)
+    bits, models, normal, shifted = generator.measured_tables(logs, fits)
+    assert bits == pytest.approx(weights, abs=0.01)
+    for corner, model in ARRAY_MODEL.items():
+        assert models[corner]["fixed"] == pytest.approx(model["fixed"], rel=3e-3)
+        assert models[corner]["slope"] == pytest.approx(model["slope"], rel=1e-3)
+    generator.check_table(normal, shifted)
+    assert normal != TABLE
+
+
+def test_generator_keeps_the_weights_within_budget():
+    generator = load_generator()
+    logs = {corner: bench_log(corner, model, trim.BIT_UNITS) for corner, model in ARRAY_MODEL.items()}
+    _, misses = generator.fit_bits(logs)
+    assert misses == {corner: [] for corner in ARRAY_MODEL}
+
+
+def test_generator_refuses_logs_without_bits_or_with_garbled_lines():
+    generator = load_generator()
+    text = bench_log("tt", ARRAY_MODEL["tt"], trim.BIT_UNITS)
+    no_bits = "\n".join(line for line in text.splitlines() if not line.startswith("offset at bit"))
+    with pytest.raises(ValueError):
+        generator.fit_bits({"tt": no_bits})
+    with pytest.raises(ValueError):
+        generator.fit_bits({"tt": text.replace("toggled (word 257): ", "toggled (word 257): x")})
+    with pytest.raises(ValueError):
+        generator.log_corner("model bench at tt, seed none\n")
+
+
+def test_la_offsets_read_apart_from_ha():
+    text = bench_log("tt", ARRAY_MODEL["tt"], trim.BIT_UNITS, la_scale=1.2)
+    la = trim.fit_model(trim.read_offsets(text, "la"))
+    ha = trim.fit_model(trim.read_offsets(text))
+    assert la["slope"] / ha["slope"] == pytest.approx(1.2, rel=1e-3)
+    assert len(trim.read_offsets(text, "la")) == 4

@@ -61,6 +61,85 @@ def render_hex(table):
     return "".join(f"{word:03x}\n" for word in table)
 
 
+def log_corner(text):
+    """Corner named by the first line of a trim bench log."""
+    first = text.splitlines()[0] if text else ""
+    if not first.startswith("trim bench at "):
+        raise ValueError(f"not a trim bench log: first line {first!r}")
+    return first.removeprefix("trim bench at ").split(",")[0]
+
+
+def fit_bits(logs):
+    """Bit weights, A and K of each corner's log from its codes and toggled words, and the misses over budget.
+
+    Returns {corner: fit} and {corner: [(bit, error)]} of the bits whose weight misses its nominal one
+    by more than the budget.
+    """
+    fits, misses = {}, {}
+    for corner, text in logs.items():
+        points = sorted(set(trim.read_offsets(text) + trim.read_offsets(text, "bits")))
+        fit = trim.fit_bit_weights(points)
+        fits[corner] = fit
+        errors = trim.bit_errors(fit["bits"])
+        misses[corner] = [(bit, error) for bit, error in enumerate(errors) if abs(error) > trim.BIT_BUDGET_UNITS]
+    return fits, misses
+
+
+def measured_tables(logs, fits):
+    """Bit weights averaged over the corners, the array model refitted with them, and the tables they give."""
+    bits = tuple(sum(fit["bits"][bit] for fit in fits.values()) / len(fits) for bit in range(ARRAY_BITS))
+    models = {}
+    for corner, text in logs.items():
+        fit = trim.fit_model(trim.read_offsets(text) + trim.read_offsets(text, "bits"), bits=bits)
+        models[corner] = {"fixed": round(fit["fixed"], 2), "slope": round(fit["slope"], 6)}
+    normal, shifted = trim.build_tables(models, bits)
+    return bits, models, normal, shifted
+
+
+def print_fits(paths, fine_bits):
+    """Fit A and K to each log's HA codes, and to its LA codes where it has them."""
+    for path in paths:
+        text = path.read_text()
+        corner = log_corner(text)
+        fit = trim.fit_model(trim.read_offsets(text), free_bits=(0, 1) if fine_bits else ())
+        weights = f", TW0 {fit['bits'][0]:.3f} and TW1 {fit['bits'][1]:.3f} units" if fine_bits else ""
+        print(f"{path}: {corner}: A = {fit['fixed']:.2f} units, K = {fit['slope'] * 1e3:.3f} mV, "
+              f"V0 = {fit['offset'] * 1e3:+.3f} mV{weights}, rms error {fit['rms'] * 1e3:.3f} mV")
+        if "offset in LA at code" in text:
+            fit = trim.fit_model(trim.read_offsets(text, "la"))
+            print(f"{path}: {corner} in LA: A = {fit['fixed']:.2f} units, K = {fit['slope'] * 1e3:.3f} mV, "
+                  f"rms error {fit['rms'] * 1e3:.3f} mV")
+
+
+def print_bits(paths):
+    """Measured bit weights of each log, and the tables built from them where a bit misses its budget."""
+    logs = {}
+    for path in paths:
+        text = path.read_text()
+        logs[log_corner(text)] = text
+    fits, misses = fit_bits(logs)
+    for corner, fit in fits.items():
+        weights = " ".join(f"{weight:.3f}" for weight in fit["bits"])
+        print(f"{corner}: bit weights {weights} units, A = {fit['fixed']:.2f} units, "
+              f"K = {fit['slope'] * 1e3:.3f} mV, rms error {fit['rms'] * 1e3:.3f} mV")
+        for bit, error in misses[corner]:
+            print(f"{corner}: TW{bit} misses its nominal {trim.BIT_UNITS[bit]:g} units by {error:+.3f}")
+    if not any(misses.values()):
+        print(f"every bit is within {trim.BIT_BUDGET_UNITS} unit of its nominal weight: keep BIT_UNITS")
+        return
+
+    # tables from the measured weights, for suiva_sar/trim.py
+    bits, models, normal, shifted = measured_tables(logs, fits)
+    check_table(normal, shifted)
+    print("BIT_UNITS = (" + ", ".join(f"{weight:.3f}" for weight in bits) + ")")
+    print("ARRAY_MODEL = {" + ", ".join(f'"{corner}": {{"fixed": {model["fixed"]}, "slope": {model["slope"]}}}'
+                                        for corner, model in models.items()) + "}")
+    print("TABLE = " + str(normal))
+    print("SHIFTED_TABLE = " + str(shifted))
+    for corner, rows in trim.report(normal, shifted, models, bits).items():
+        print(corner + ": " + ", ".join(f"{name} {value:.3f}" for name, value in rows.items()))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--output", type=Path, default=ROOT / "rtl" / "trim_table.svh")
@@ -68,17 +147,16 @@ def main():
     parser.add_argument("--fit", type=Path, nargs="+", metavar="LOG",
                         help="fit A and K to the offsets in command logs of the nominal trim bench, and write nothing")
     parser.add_argument("--fine-bits", action="store_true", help="with --fit, also fit the weights of TW0 and TW1")
+    parser.add_argument("--bits", action="store_true",
+                        help="with --fit, fit every bit's weight from the toggled words, one log a corner, and print "
+                             "the tables built from the measured weights where a bit misses its budget")
     args = parser.parse_args()
 
     # Fit the array model to bench runs
     if args.fit:
-        for log in args.fit:
-            text = log.read_text()
-            corner = text.split(",")[0].removeprefix("trim bench at ") if text.startswith("trim bench at ") else "?"
-            fit = trim.fit_model(trim.read_offsets(text), free_bits=(0, 1) if args.fine_bits else ())
-            weights = f", TW0 {fit['bits'][0]:.3f} and TW1 {fit['bits'][1]:.3f} units" if args.fine_bits else ""
-            print(f"{log}: {corner}: A = {fit['fixed']:.2f} units, K = {fit['slope'] * 1e3:.3f} mV, "
-                  f"V0 = {fit['offset'] * 1e3:+.3f} mV{weights}, rms error {fit['rms'] * 1e3:.3f} mV")
+        print_fits(args.fit, args.fine_bits)
+        if args.bits:
+            print_bits(args.fit)
         return
 
     # Check and write the tables
