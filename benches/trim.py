@@ -4,6 +4,8 @@
 import math
 import os
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -51,6 +53,11 @@ TIMESTEP = "2n"
 # The 1 Tohm shunt on every node keeps the floating mode and trim nodes from stalling the step.
 STEPS = ("5n", "2n", "0.7n")
 
+
+# A step of the bisection is split over the workers only where each part keeps this many cycles.
+MIN_PART_CYCLES = 6
+# the nominal run's workers, side by side
+NOMINAL_WORKERS = 2
 
 # Each cycle's state is set in the reset phase before it, this long after the previous read.
 CHANGE_AFTER_READ = 15e-9
@@ -121,13 +128,15 @@ XLOAD load outp vddd 0 sg13g2_inv_1
 class Bench:
     """ngspice runs of one mismatch sample at one corner."""
 
-    def __init__(self, steps=STEPS):
+    def __init__(self, steps=STEPS, workers=1):
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.steps = steps
+        self.workers = workers
         self.runs = 0
+        self._count = threading.Lock()
 
     def decisions(self, cycles):
         """Raw decisions of consecutive evaluations, one transient for all of cycles.
@@ -135,7 +144,9 @@ class Bench:
         A run that gear cannot continue, or that leaves an output undecided, is rerun at the next
         step limit of self.steps.
         """
-        self.runs += 1
+        with self._count:
+            self.runs += 1
+            run = self.runs
         circuit = bench_circuit(self.header, self.netlist, self.vdd, cycles)
         names = [f"cycle{cycle}" for cycle in range(len(cycles))]
         measures = "\n".join(f"meas tran {name} find v(outp) at={read_time(cycle):.9g}"
@@ -148,7 +159,7 @@ class Bench:
         def read(figures):
             return [comparator.decision_bit(figures[name], self.vdd) for name in names]
 
-        return spice.run_stepped(deck, self.folder, f"trim{self.runs:02d}", self.steps, names, read=read,
+        return spice.run_stepped(deck, self.folder, f"trim{run:02d}", self.steps, names, read=read,
                                  retry=(spice.TimestepTooSmall, comparator.Undecided))
 
     def votes(self, code, votes, forced=0.0):
@@ -183,9 +194,25 @@ class Bench:
             for key, vid in points:
                 word, vcm, mode, forced = (settings[key] + (0.0,))[:4]
                 cycles.append((word, vid + forced, vcm, mode))
-            return dict(zip(points, self.decisions(cycles)))
+            return dict(zip(points, self.parallel(cycles)))
 
         return decide
+
+    def parallel(self, cycles):
+        """Decisions of cycles, split into one transient for each worker where there are enough of them.
+
+        The nominal run bisects twenty and more keys at once and ends the sign-off, so its steps are
+        split over two runs side by side; a sample, which shares the cores with the other samples,
+        keeps one run a step.
+        """
+        parts = min(self.workers, len(cycles) // MIN_PART_CYCLES)
+        if parts < 2:
+            return self.decisions(cycles)
+        size = -(-len(cycles) // parts)
+        chunks = [cycles[start:start + size] for start in range(0, len(cycles), size)]
+        with ThreadPoolExecutor(len(chunks)) as pool:
+            results = list(pool.map(self.decisions, chunks))
+        return [bit for result in results for bit in result]
 
 
 def normal_word(code):
@@ -269,8 +296,8 @@ def drift(bench, codes_text):
 
 
 def main():
-    bench = Bench()
     nominal = not os.environ.get("SIGNOFF_SEED")
+    bench = Bench(workers=NOMINAL_WORKERS if nominal else 1)
     print(f"trim bench at {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}",
           flush=True)
     if os.environ.get("TRIM_SWEEP"):

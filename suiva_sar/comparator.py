@@ -63,7 +63,8 @@ def bisect_offsets(decide_many, brackets, resolution, wide=None):
     while keys:
         # halve every open interval per run
         while True:
-            open_keys = [key for key in keys if bounds[key][1] - bounds[key][0] > resolution[key]]
+            # A bracket of exactly 2^n resolutions must not take one more halving for a rounded last bit.
+            open_keys = [key for key in keys if bounds[key][1] - bounds[key][0] > resolution[key] * (1 + 1e-9)]
             if not open_keys:
                 break
             points = [(key, sum(bounds[key]) / 2) for key in open_keys]

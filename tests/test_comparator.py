@@ -381,3 +381,36 @@ def test_pin_bracket_holds_every_shifted_step_at_every_corner():
                     - trim.trim_offset(trim.SHIFTED_TABLE[code], model))
             assert low <= -0.2e-3 and step + 0.2e-3 <= high, (corner, code, step)
     assert pin.WIDE[0] < low and pin.WIDE[1] > high
+
+
+def test_split_steps_keep_the_order_of_their_cycles(monkeypatch, tmp_path):
+    bench_module = load_trim_bench()
+    for name, value in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "n.spice"),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.2")):
+        monkeypatch.setenv(name, value)
+    sizes = []
+
+    def fake_decisions(cycles):
+        sizes.append(len(cycles))
+        return [int(vid > 0) for _, vid, _, _ in cycles]
+
+    cycles = [(256, vid * 1e-4, comparator.TRIM_CM, "ha") for vid in (3, -1, 2, -5, 4, -2, 1, -3, 5, -4, 6, -6, 7)]
+    expected = [int(vid > 0) for _, vid, _, _ in cycles]
+    bench = bench_module.Bench(workers=2)
+    monkeypatch.setattr(bench, "decisions", fake_decisions)
+    assert bench.parallel(cycles) == expected
+    assert sorted(sizes) == [6, 7]
+    sizes.clear()
+    assert bench.parallel(cycles[:11]) == expected[:11]
+    assert sizes == [11]
+    single = bench_module.Bench()
+    monkeypatch.setattr(single, "decisions", fake_decisions)
+    sizes.clear()
+    assert single.parallel(cycles) == expected and sizes == [13]
+
+
+def test_bracket_of_a_power_of_two_resolutions_takes_exactly_that_many_halvings():
+    calls = []
+    found = comparator.bisect_offsets(synthetic({"found": -0.925e-3}, calls), {"found": (-0.2e-3, 3.0e-3)}, 0.1e-3)
+    assert found["found"] == pytest.approx(-0.925e-3, abs=0.05e-3)
+    assert len(calls) == 5
