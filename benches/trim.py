@@ -21,7 +21,7 @@ NARROW = 8e-3
 WIDE = 90e-3
 # Bit weights come from differences of offsets a fraction of a millivolt apart, so the words with a
 # bit toggled, and the found code's word they are toggled from, are bisected finer: 0.0125 mV is
-# 0.034 unit at ss_cold, against the 0.125 unit budget.
+# about 0.04 unit at ss_cold, against the 0.125 unit budget.
 BIT_FINE = 0.0125e-3
 
 # Margins of the brackets taken from the end of the search, V. The search leaves the part's own
@@ -395,7 +395,12 @@ def measure(bench, settings, brackets, resolution):
     first = {}
     for key in sorted(settings, key=lambda key: resolution[key]):
         first.setdefault(settings[key], key)
-    runs = sorted(set(first.values()), key=list(settings).index)
+
+    # order the cycles by word, HA before LA, so that no LA evaluation follows a change of the word
+    # In LA the threshold at word 388 moved from about 11 mV to under 4 mV when the cycle before it
+    # was at word 0, while the HA thresholds repeat whatever the order.
+    order = list(settings)
+    runs = sorted(set(first.values()), key=lambda key: (settings[key][0], settings[key][2] == "la", order.index(key)))
     offsets = comparator.bisect_offsets(bench.decide_many({key: settings[key] for key in runs}),
                                         {key: brackets[key] for key in runs}, {key: resolution[key] for key in runs},
                                         dict.fromkeys(runs, (-WIDE, WIDE)))
@@ -418,7 +423,7 @@ def fit_figures(offsets, settings):
         figures[f"k_{mode}_mv"] = fit["slope"] * 1e3
         figures[f"a_{mode}_units"] = fit["fixed"]
 
-    # each weight against the unit bit, from the codes, the found word and its toggles
+    # fit every weight from the codes, the found word and its toggles
     points = sorted(set(ha + toggles + [(settings["found"][0], offsets["found"])]))
     fit = trim.fit_bit_weights(points)
     print(f"array model with fitted weights: A = {fit['fixed']:.2f} units, K = {fit['slope'] * 1e3:.3f} mV, "
