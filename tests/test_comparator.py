@@ -414,3 +414,25 @@ def test_bracket_of_a_power_of_two_resolutions_takes_exactly_that_many_halvings(
     found = comparator.bisect_offsets(synthetic({"found": -0.925e-3}, calls), {"found": (-0.2e-3, 3.0e-3)}, 0.1e-3)
     assert found["found"] == pytest.approx(-0.925e-3, abs=0.05e-3)
     assert len(calls) == 5
+
+
+def test_cycles_go_word_by_word_with_ha_before_la():
+    bench_module = load_trim_bench()
+    calls = []
+
+    class Fake:
+        def decide_many(self, settings):
+            def decide(points):
+                calls.append([settings[key][:3] for key, _ in points])
+                return {(key, vid): int(vid > 0) for key, vid in points}
+            return decide
+
+    settings = {"la_code24": (388, 1e-3, "la"), "found": (256, 1e-3, "ha"), "la": (256, 1e-3, "la"),
+                "code24": (388, 1e-3, "ha"), "code0": (0, 1e-3, "ha"), "ha_first": (256, 29e-3, "ha")}
+    brackets = dict.fromkeys(settings, (-1e-3, 1e-3))
+    offsets = bench_module.measure(Fake(), settings, brackets, dict.fromkeys(settings, 0.25e-3))
+    assert set(offsets) == set(settings)
+    for states in calls:
+        assert states == sorted(states, key=lambda state: (state[0], state[2] == "la"))
+    assert calls[0] == [(0, 1e-3, "ha"), (256, 1e-3, "ha"), (256, 29e-3, "ha"), (256, 1e-3, "la"),
+                        (388, 1e-3, "ha"), (388, 1e-3, "la")]
