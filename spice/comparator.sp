@@ -131,47 +131,49 @@ XVP8 TWI8 TWB8 VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps
 * trim array
 * Each unit is a PMOS gate capacitor on Di whose channel is held at VDDA (inverted, counted) or
 * VSS (off). The DP side is driven by the inverted word, so every set bit removes a unit from DP and
-* adds one to DN, and a higher word lowers the offset. Bit k from 2 has 2^(k-2) fingers of
-* 0.15 um x 0.5 um.
+* adds one to DN, and a higher word lowers the offset.
+* Bits 4 to 8 are 1 to 16 copies of one 0.3 um x 1.15 um cell of four units. Its overlap and off-state
+* capacitance is 0.25 of its switched part, against 0.38 for a 0.15 um x 0.5 um finger, and every
+* large bit has the same width-dependent threshold. Bits 0 to 3 are single fingers of the same width,
+* whose switched part follows L - 0.065 um, so 0.14, 0.2, 0.335 and 0.605 um give 0.25, 0.5, 1 and
+* 2 units.
 * one part per unit on Di, in both modes
-* Quarter and half units are shorter fingers; the switched part follows L - 0.065 um, so 0.18 um
-* and 0.28 um give 0.26 and 0.49 of the 0.5 um unit.
-XAP0 TWB0 DP TWB0 VDDA sg13_lv_pmos w=0.15u l=0.18u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XAP1 TWB1 DP TWB1 VDDA sg13_lv_pmos w=0.15u l=0.28u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XAN0 TWI0 DN TWI0 VDDA sg13_lv_pmos w=0.15u l=0.18u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XAN1 TWI1 DN TWI1 VDDA sg13_lv_pmos w=0.15u l=0.28u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XAP2 TWB2 DP TWB2 VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XAP3 TWB3 DP TWB3 VDDA sg13_lv_pmos w=0.3u l=0.5u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
-XAP4 TWB4 DP TWB4 VDDA sg13_lv_pmos w=0.6u l=0.5u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-XAP5 TWB5 DP TWB5 VDDA sg13_lv_pmos w=1.2u l=0.5u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u
-XAP6 TWB6 DP TWB6 VDDA sg13_lv_pmos w=2.4u l=0.5u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u
-XAP7 TWB7 DP TWB7 VDDA sg13_lv_pmos w=4.8u l=0.5u ng=32 as=0.957p ad=0.912p ps=17.86u pd=16.96u
-XAP8 TWB8 DP TWB8 VDDA sg13_lv_pmos w=9.6u l=0.5u ng=64 as=1.869p ad=1.824p ps=34.82u pd=33.92u
-XAN2 TWI2 DN TWI2 VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XAN3 TWI3 DN TWI3 VDDA sg13_lv_pmos w=0.3u l=0.5u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
-XAN4 TWI4 DN TWI4 VDDA sg13_lv_pmos w=0.6u l=0.5u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u
-XAN5 TWI5 DN TWI5 VDDA sg13_lv_pmos w=1.2u l=0.5u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u
-XAN6 TWI6 DN TWI6 VDDA sg13_lv_pmos w=2.4u l=0.5u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u
-XAN7 TWI7 DN TWI7 VDDA sg13_lv_pmos w=4.8u l=0.5u ng=32 as=0.957p ad=0.912p ps=17.86u pd=16.96u
-XAN8 TWI8 DN TWI8 VDDA sg13_lv_pmos w=9.6u l=0.5u ng=64 as=1.869p ad=1.824p ps=34.82u pd=33.92u
+XAP0 TWB0 DP TWB0 VDDA sg13_lv_pmos w=0.3u l=0.14u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAP1 TWB1 DP TWB1 VDDA sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAP2 TWB2 DP TWB2 VDDA sg13_lv_pmos w=0.3u l=0.335u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAP3 TWB3 DP TWB3 VDDA sg13_lv_pmos w=0.3u l=0.605u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAP4 TWB4 DP TWB4 VDDA sg13_lv_pmos w=0.3u l=1.15u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAP5 TWB5 DP TWB5 VDDA sg13_lv_pmos w=0.6u l=1.15u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
+XAP6 TWB6 DP TWB6 VDDA sg13_lv_pmos w=1.2u l=1.15u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
+XAP7 TWB7 DP TWB7 VDDA sg13_lv_pmos w=2.4u l=1.15u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
+XAP8 TWB8 DP TWB8 VDDA sg13_lv_pmos w=4.8u l=1.15u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
+XAN0 TWI0 DN TWI0 VDDA sg13_lv_pmos w=0.3u l=0.14u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAN1 TWI1 DN TWI1 VDDA sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAN2 TWI2 DN TWI2 VDDA sg13_lv_pmos w=0.3u l=0.335u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAN3 TWI3 DN TWI3 VDDA sg13_lv_pmos w=0.3u l=0.605u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAN4 TWI4 DN TWI4 VDDA sg13_lv_pmos w=0.3u l=1.15u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAN5 TWI5 DN TWI5 VDDA sg13_lv_pmos w=0.6u l=1.15u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
+XAN6 TWI6 DN TWI6 VDDA sg13_lv_pmos w=1.2u l=1.15u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
+XAN7 TWI7 DN TWI7 VDDA sg13_lv_pmos w=2.4u l=1.15u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
+XAN8 TWI8 DN TWI8 VDDA sg13_lv_pmos w=4.8u l=1.15u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
 
 * HA parts, five per unit, on the switched nodes
-XBP0 TWB0 HP TWB0 VDDA sg13_lv_pmos w=0.75u l=0.18u ng=5 as=0.18p ad=0.18p ps=3.4u pd=3.4u
-XBP1 TWB1 HP TWB1 VDDA sg13_lv_pmos w=0.75u l=0.28u ng=5 as=0.18p ad=0.18p ps=3.4u pd=3.4u
-XBN0 TWI0 HN TWI0 VDDA sg13_lv_pmos w=0.75u l=0.18u ng=5 as=0.18p ad=0.18p ps=3.4u pd=3.4u
-XBN1 TWI1 HN TWI1 VDDA sg13_lv_pmos w=0.75u l=0.28u ng=5 as=0.18p ad=0.18p ps=3.4u pd=3.4u
-XBP2 TWB2 HP TWB2 VDDA sg13_lv_pmos w=0.75u l=0.5u ng=5 as=0.18p ad=0.18p ps=3.4u pd=3.4u
-XBP3 TWB3 HP TWB3 VDDA sg13_lv_pmos w=1.5u l=0.5u ng=10 as=0.36p ad=0.285p ps=6.8u pd=5.3u
-XBP4 TWB4 HP TWB4 VDDA sg13_lv_pmos w=3u l=0.5u ng=20 as=0.645p ad=0.57p ps=12.1u pd=10.6u
-XBP5 TWB5 HP TWB5 VDDA sg13_lv_pmos w=6u l=0.5u ng=40 as=1.215p ad=1.14p ps=22.7u pd=21.2u
-XBP6 TWB6 HP TWB6 VDDA sg13_lv_pmos w=12u l=0.5u ng=80 as=2.355p ad=2.28p ps=43.9u pd=42.4u
-XBP7 TWB7 HP TWB7 VDDA sg13_lv_pmos w=24u l=0.5u ng=160 as=4.635p ad=4.56p ps=86.3u pd=84.8u
-XBP8 TWB8 HP TWB8 VDDA sg13_lv_pmos w=48u l=0.5u ng=320 as=9.195p ad=9.12p ps=171.1u pd=169.6u
-XBN2 TWI2 HN TWI2 VDDA sg13_lv_pmos w=0.75u l=0.5u ng=5 as=0.18p ad=0.18p ps=3.4u pd=3.4u
-XBN3 TWI3 HN TWI3 VDDA sg13_lv_pmos w=1.5u l=0.5u ng=10 as=0.36p ad=0.285p ps=6.8u pd=5.3u
-XBN4 TWI4 HN TWI4 VDDA sg13_lv_pmos w=3u l=0.5u ng=20 as=0.645p ad=0.57p ps=12.1u pd=10.6u
-XBN5 TWI5 HN TWI5 VDDA sg13_lv_pmos w=6u l=0.5u ng=40 as=1.215p ad=1.14p ps=22.7u pd=21.2u
-XBN6 TWI6 HN TWI6 VDDA sg13_lv_pmos w=12u l=0.5u ng=80 as=2.355p ad=2.28p ps=43.9u pd=42.4u
-XBN7 TWI7 HN TWI7 VDDA sg13_lv_pmos w=24u l=0.5u ng=160 as=4.635p ad=4.56p ps=86.3u pd=84.8u
-XBN8 TWI8 HN TWI8 VDDA sg13_lv_pmos w=48u l=0.5u ng=320 as=9.195p ad=9.12p ps=171.1u pd=169.6u
+XBP0 TWB0 HP TWB0 VDDA sg13_lv_pmos w=1.5u l=0.14u ng=5 as=0.33p ad=0.33p ps=4u pd=4u
+XBP1 TWB1 HP TWB1 VDDA sg13_lv_pmos w=1.5u l=0.2u ng=5 as=0.33p ad=0.33p ps=4u pd=4u
+XBP2 TWB2 HP TWB2 VDDA sg13_lv_pmos w=1.5u l=0.335u ng=5 as=0.33p ad=0.33p ps=4u pd=4u
+XBP3 TWB3 HP TWB3 VDDA sg13_lv_pmos w=1.5u l=0.605u ng=5 as=0.33p ad=0.33p ps=4u pd=4u
+XBP4 TWB4 HP TWB4 VDDA sg13_lv_pmos w=1.5u l=1.15u ng=5 as=0.33p ad=0.33p ps=4u pd=4u
+XBP5 TWB5 HP TWB5 VDDA sg13_lv_pmos w=3u l=1.15u ng=10 as=0.66p ad=0.57p ps=8u pd=6.8u
+XBP6 TWB6 HP TWB6 VDDA sg13_lv_pmos w=6u l=1.15u ng=20 as=1.23p ad=1.14p ps=14.8u pd=13.6u
+XBP7 TWB7 HP TWB7 VDDA sg13_lv_pmos w=12u l=1.15u ng=40 as=2.37p ad=2.28p ps=28.4u pd=27.2u
+XBP8 TWB8 HP TWB8 VDDA sg13_lv_pmos w=24u l=1.15u ng=80 as=4.65p ad=4.56p ps=55.6u pd=54.4u
+XBN0 TWI0 HN TWI0 VDDA sg13_lv_pmos w=1.5u l=0.14u ng=5 as=0.33p ad=0.33p ps=4u pd=4u
+XBN1 TWI1 HN TWI1 VDDA sg13_lv_pmos w=1.5u l=0.2u ng=5 as=0.33p ad=0.33p ps=4u pd=4u
+XBN2 TWI2 HN TWI2 VDDA sg13_lv_pmos w=1.5u l=0.335u ng=5 as=0.33p ad=0.33p ps=4u pd=4u
+XBN3 TWI3 HN TWI3 VDDA sg13_lv_pmos w=1.5u l=0.605u ng=5 as=0.33p ad=0.33p ps=4u pd=4u
+XBN4 TWI4 HN TWI4 VDDA sg13_lv_pmos w=1.5u l=1.15u ng=5 as=0.33p ad=0.33p ps=4u pd=4u
+XBN5 TWI5 HN TWI5 VDDA sg13_lv_pmos w=3u l=1.15u ng=10 as=0.66p ad=0.57p ps=8u pd=6.8u
+XBN6 TWI6 HN TWI6 VDDA sg13_lv_pmos w=6u l=1.15u ng=20 as=1.23p ad=1.14p ps=14.8u pd=13.6u
+XBN7 TWI7 HN TWI7 VDDA sg13_lv_pmos w=12u l=1.15u ng=40 as=2.37p ad=2.28p ps=28.4u pd=27.2u
+XBN8 TWI8 HN TWI8 VDDA sg13_lv_pmos w=24u l=1.15u ng=80 as=4.65p ad=4.56p ps=55.6u pd=54.4u
 .ends comparator
