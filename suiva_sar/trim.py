@@ -8,9 +8,10 @@ ARRAY_BITS = 9
 MID_CODE = PIN_CODES // 2
 TOP_WORD = 2**ARRAY_BITS - 1
 
-# array bits TW0..TW8 in units of one 0.15/0.5 um finger
-# The two fine bits are shorter fingers whose switched part follows L - 0.065 um.
-BIT_UNITS = (0.264, 0.494, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0)
+# array bits TW0..TW8 in units of a quarter of the 0.3/1.15 um trim cell
+# Bits 0 to 3 are shorter fingers of the cell's width; their weights are the mean of C-V runs at
+# ss_cold, tt and ff_hot with Di at 0.2 V, which agree within 0.006 unit.
+BIT_UNITS = (0.258, 0.496, 1.007, 2.004, 4.0, 8.0, 16.0, 32.0, 64.0)
 
 # fixed Di capacitance A in units and slope K in V at each corner
 # Fitted with fit_model to the offsets of the nominal trim bench (tools/gen_trim_table.py --fit).
