@@ -7,7 +7,7 @@ CONFIG := signoff/suiva_sar.toml
 CROSSINGS := benches/crossings.toml
 CORNER ?= tt
 
-.PHONY: all rtl logic-tb cdac trim-table convert test check signoff crossings power-scan drift flow linearity \
+.PHONY: all rtl logic-tb cdac trim-table convert test check signoff crossings power-scan drift drift-ends flow linearity \
 	mismatch-plot clean layout layout-rules layout-png extracted
 
 all: rtl
@@ -127,6 +127,10 @@ mismatch-plot:
 # trimmed offset at 0 C and 70 C with each sample's code found at 27 C, tt, outside CI
 drift: rtl extracted
 	$(PYTHON) tools/drift.py --samples 20 -j 4 --out build/drift
+
+# the same for a nominal part with +-30 mV forced onto the input, near each end of the trim range
+drift-ends: rtl extracted
+	$(PYTHON) tools/drift.py --ends -j 2 --out build/drift
 
 clean:
 	rm -rf build

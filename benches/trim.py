@@ -288,10 +288,17 @@ def drift(bench, codes_text):
     if seed not in codes:
         raise SystemExit(f"TRIM_CODES holds no code for seed {seed}")
     code = codes[seed]
-    settings = {"found": (normal_word(code), comparator.TRIM_CM, "ha")}
+
+    # A forced offset (TRIM_FORCED_MV) stands for a part near an end of the trim range.
+    try:
+        forced = float(os.environ.get("TRIM_FORCED_MV") or 0.0) * 1e-3
+    except ValueError:
+        raise SystemExit(f"TRIM_FORCED_MV must be a number, got {os.environ['TRIM_FORCED_MV']!r}") from None
+    settings = {"found": (normal_word(code), comparator.TRIM_CM, "ha", forced)}
     offsets = comparator.bisect_offsets(bench.decide_many(settings), {"found": (-RESIDUAL, RESIDUAL)}, FINE,
                                         wide={"found": (-WIDE, WIDE)})
-    print(f"offset with pin code {code}: {offsets['found'] * 1e3:.3f} mV", flush=True)
+    print(f"offset with pin code {code} and {forced * 1e3:+.1f} mV forced: {offsets['found'] * 1e3:.3f} mV",
+          flush=True)
     print(f"drift_offset_mv = {offsets['found'] * 1e3:.6g}")
     print(f"ngspice runs: {bench.runs}", flush=True)
 

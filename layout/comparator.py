@@ -13,7 +13,7 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 # trim array geometry, w and l in um: the one cell of bits 4 to 8 (1 to 16 copies) and the own
 # fingers of bits 0 to 3, each bit's HA part five times its Di part
 TRIM_CELL = (0.3, 1.15)
-TRIM_FINGER = {0: (0.3, 0.14), 1: (0.3, 0.2), 2: (0.3, 0.335), 3: (0.3, 0.605)}
+TRIM_FINGER = {0: (0.3, 0.16), 1: (0.3, 0.23), 2: (0.3, 0.36), 3: (0.3, 0.615)}
 HA_PARTS = 6
 
 # trim word drivers by bit, w and l

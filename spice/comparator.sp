@@ -137,23 +137,23 @@ XVP8 TWI8 TWB8 VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps
 * adds one to DN, and a higher word lowers the offset.
 * Bits 4 to 8 are 1 to 16 copies of one 0.3 um x 1.15 um cell of four units. Its overlap and off-state
 * capacitance is 0.25 of its switched part, against 0.38 for a 0.15 um x 0.5 um finger, and every
-* large bit has the same width-dependent threshold. Bits 0 to 3 are single fingers of the same width,
-* whose switched part follows L - 0.065 um, so 0.14, 0.2, 0.335 and 0.605 um give 0.25, 0.5, 1 and
-* 2 units.
+* large bit has the same width-dependent threshold. Bits 0 to 3 are single fingers of the same width.
+* Their switched part follows L - 0.095 um on the extracted core, so 0.16, 0.23, 0.36 and 0.615 um
+* give 0.25, 0.5, 1 and 2 units; with L - 0.065 um assumed, the three finest bits were 0.1 unit light.
 * one part per unit on Di, in both modes
-XAP0 TWB0 DP TWB0 VDDA sg13_lv_pmos w=0.3u l=0.14u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XAP1 TWB1 DP TWB1 VDDA sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XAP2 TWB2 DP TWB2 VDDA sg13_lv_pmos w=0.3u l=0.335u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XAP3 TWB3 DP TWB3 VDDA sg13_lv_pmos w=0.3u l=0.605u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAP0 TWB0 DP TWB0 VDDA sg13_lv_pmos w=0.3u l=0.16u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAP1 TWB1 DP TWB1 VDDA sg13_lv_pmos w=0.3u l=0.23u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAP2 TWB2 DP TWB2 VDDA sg13_lv_pmos w=0.3u l=0.36u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAP3 TWB3 DP TWB3 VDDA sg13_lv_pmos w=0.3u l=0.615u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XAP4 TWB4 DP TWB4 VDDA sg13_lv_pmos w=0.3u l=1.15u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XAP5 TWB5 DP TWB5 VDDA sg13_lv_pmos w=0.6u l=1.15u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
 XAP6 TWB6 DP TWB6 VDDA sg13_lv_pmos w=1.2u l=1.15u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
 XAP7 TWB7 DP TWB7 VDDA sg13_lv_pmos w=2.4u l=1.15u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
 XAP8 TWB8 DP TWB8 VDDA sg13_lv_pmos w=4.8u l=1.15u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
-XAN0 TWI0 DN TWI0 VDDA sg13_lv_pmos w=0.3u l=0.14u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XAN1 TWI1 DN TWI1 VDDA sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XAN2 TWI2 DN TWI2 VDDA sg13_lv_pmos w=0.3u l=0.335u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XAN3 TWI3 DN TWI3 VDDA sg13_lv_pmos w=0.3u l=0.605u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAN0 TWI0 DN TWI0 VDDA sg13_lv_pmos w=0.3u l=0.16u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAN1 TWI1 DN TWI1 VDDA sg13_lv_pmos w=0.3u l=0.23u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAN2 TWI2 DN TWI2 VDDA sg13_lv_pmos w=0.3u l=0.36u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAN3 TWI3 DN TWI3 VDDA sg13_lv_pmos w=0.3u l=0.615u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XAN4 TWI4 DN TWI4 VDDA sg13_lv_pmos w=0.3u l=1.15u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XAN5 TWI5 DN TWI5 VDDA sg13_lv_pmos w=0.6u l=1.15u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
 XAN6 TWI6 DN TWI6 VDDA sg13_lv_pmos w=1.2u l=1.15u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
@@ -161,19 +161,19 @@ XAN7 TWI7 DN TWI7 VDDA sg13_lv_pmos w=2.4u l=1.15u ng=8 as=0.546p ad=0.456p ps=6
 XAN8 TWI8 DN TWI8 VDDA sg13_lv_pmos w=4.8u l=1.15u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u
 
 * HA parts, six per unit, on the switched nodes
-XBP0 TWB0 HP TWB0 VDDA sg13_lv_pmos w=1.8u l=0.14u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
-XBP1 TWB1 HP TWB1 VDDA sg13_lv_pmos w=1.8u l=0.2u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
-XBP2 TWB2 HP TWB2 VDDA sg13_lv_pmos w=1.8u l=0.335u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
-XBP3 TWB3 HP TWB3 VDDA sg13_lv_pmos w=1.8u l=0.605u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
+XBP0 TWB0 HP TWB0 VDDA sg13_lv_pmos w=1.8u l=0.16u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
+XBP1 TWB1 HP TWB1 VDDA sg13_lv_pmos w=1.8u l=0.23u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
+XBP2 TWB2 HP TWB2 VDDA sg13_lv_pmos w=1.8u l=0.36u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
+XBP3 TWB3 HP TWB3 VDDA sg13_lv_pmos w=1.8u l=0.615u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
 XBP4 TWB4 HP TWB4 VDDA sg13_lv_pmos w=1.8u l=1.15u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
 XBP5 TWB5 HP TWB5 VDDA sg13_lv_pmos w=3.6u l=1.15u ng=12 as=0.792p ad=0.684p ps=9.6u pd=8.16u
 XBP6 TWB6 HP TWB6 VDDA sg13_lv_pmos w=7.2u l=1.15u ng=24 as=1.476p ad=1.368p ps=17.76u pd=16.32u
 XBP7 TWB7 HP TWB7 VDDA sg13_lv_pmos w=14.4u l=1.15u ng=48 as=2.844p ad=2.736p ps=34.08u pd=32.64u
 XBP8 TWB8 HP TWB8 VDDA sg13_lv_pmos w=28.8u l=1.15u ng=96 as=5.58p ad=5.472p ps=66.72u pd=65.28u
-XBN0 TWI0 HN TWI0 VDDA sg13_lv_pmos w=1.8u l=0.14u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
-XBN1 TWI1 HN TWI1 VDDA sg13_lv_pmos w=1.8u l=0.2u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
-XBN2 TWI2 HN TWI2 VDDA sg13_lv_pmos w=1.8u l=0.335u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
-XBN3 TWI3 HN TWI3 VDDA sg13_lv_pmos w=1.8u l=0.605u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
+XBN0 TWI0 HN TWI0 VDDA sg13_lv_pmos w=1.8u l=0.16u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
+XBN1 TWI1 HN TWI1 VDDA sg13_lv_pmos w=1.8u l=0.23u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
+XBN2 TWI2 HN TWI2 VDDA sg13_lv_pmos w=1.8u l=0.36u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
+XBN3 TWI3 HN TWI3 VDDA sg13_lv_pmos w=1.8u l=0.615u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
 XBN4 TWI4 HN TWI4 VDDA sg13_lv_pmos w=1.8u l=1.15u ng=6 as=0.396p ad=0.396p ps=4.8u pd=4.8u
 XBN5 TWI5 HN TWI5 VDDA sg13_lv_pmos w=3.6u l=1.15u ng=12 as=0.792p ad=0.684p ps=9.6u pd=8.16u
 XBN6 TWI6 HN TWI6 VDDA sg13_lv_pmos w=7.2u l=1.15u ng=24 as=1.476p ad=1.368p ps=17.76u pd=16.32u

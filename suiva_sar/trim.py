@@ -11,16 +11,16 @@ MID_CODE = PIN_CODES // 2
 TOP_WORD = 2**ARRAY_BITS - 1
 
 # array bits TW0..TW8 in units of a quarter of the 0.3/1.15 um trim cell
-# Bits 0 to 3 are shorter fingers of the cell's width; their weights are the mean of C-V runs at
-# ss_cold, tt and ff_hot with Di at 0.2 V, which agree within 0.006 unit.
-BIT_UNITS = (0.258, 0.496, 1.007, 2.004, 4.0, 8.0, 16.0, 32.0, 64.0)
+# Bits 0 to 3 are shorter fingers of the cell's width, sized to their nominal weights from the bit
+# weights that the nominal trim bench fits on the extracted core.
+BIT_UNITS = (0.25, 0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0)
 
 # fixed Di capacitance A in units and slope K in V at each corner
 # Fitted with fit_model to the offsets of the nominal trim bench (tools/gen_trim_table.py --fit).
 ARRAY_MODEL = {
-    "ss_cold": {"fixed": 132.21, "slope": 35.449e-3},
-    "tt": {"fixed": 129.78, "slope": 43.451e-3},
-    "ff_hot": {"fixed": 128.17, "slope": 51.289e-3},
+    "ss_cold": {"fixed": 62.69, "slope": 34.467e-3},
+    "tt": {"fixed": 60.29, "slope": 39.580e-3},
+    "ff_hot": {"fixed": 58.59, "slope": 44.852e-3},
 }
 
 # plan budgets, and the specification's limit on the trimmed offset
@@ -71,7 +71,8 @@ def _gap_fits(grid, high, low, scale):
 
 
 def _step_fits(grid, high, low, scale):
-    return all(values[high] - values[low] <= scale * STEP_MAX_V for values in grid["offsets"].values())
+    # The step budget is a sign-off row of its own, so only the residual budget is ever widened.
+    return all(values[high] - values[low] <= min(scale, 1.0) * STEP_MAX_V for values in grid["offsets"].values())
 
 
 def _between(grid, high, low, scale):
@@ -138,8 +139,9 @@ def build_tables(models=None, bits=BIT_UNITS):
     Each code is placed as far from its neighbour as the step and residual budgets allow at every
     corner, with both budgets scaled together, and the tables with the best worst relative margin
     are taken, over the scale and over the word of the middle code. The reach is a
-    limit of the specification, so where the plan's budgets cannot give it they are widened, and
-    the reach is then balanced against the specification's residual limit instead.
+    limit of the specification, so where the plan's budgets cannot give it the residual budget is
+    widened, never the step budget, and the reach is then balanced against the specification's
+    residual limit instead.
     """
     models = dict(models or ARRAY_MODEL)
     grid = _grid(models, bits)
