@@ -25,9 +25,9 @@ from dc_codes import converter_deck  # noqa: E402
 VOTES = 7
 # The search ends on a code whose shifted word decides 0 at zero input while the word below decides
 # 1, so the offset at the shifted word lies within one step below zero. The bracket of the input
-# threshold holds that step (2.3 mV at most, at ff_hot) with 0.2 mV over either end, 32 resolution
-# steps, two converter runs fewer than the old +-6 mV bracket, which stays as the fallback.
-BRACKET = (-0.2e-3, 3.0e-3)
+# threshold holds that step (2.8 mV at most, at ff_hot) with 0.6 mV over either end, 64 resolution
+# steps, one converter run fewer than the old +-6 mV bracket, which stays as the fallback.
+BRACKET = (-0.6e-3, 5.8e-3)
 WIDE = (-6e-3, 6e-3)
 RESOLUTION = 0.1e-3
 

@@ -41,7 +41,7 @@ XRSN DN CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.2
 * HA wiring was cut, a 28 fF pair left LA over HA energy at 0.47 and the HA noise at 0.60 of LA.
 XCMP DP MP cap_cmim w=5.5u l=5.5u
 XCMN DN MN cap_cmim w=5.5u l=5.5u
-* switches at ground get full gate drive, a few kohm against 28 fF
+* switches at ground get full gate drive, a few kohm against 46 fF
 XSMP MP MODEI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSMN MN MODEI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

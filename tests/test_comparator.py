@@ -328,7 +328,7 @@ def test_searched_bracket_holds_the_interval_the_search_leaves(monkeypatch):
             assert 2 ** (round(steps) - 1) * bench.FINE < inner[1] - inner[0] + 2 * pad
     # the found code's own word: threshold between minus the shift and the step below, about zero
     low, high = bench.searched(trim.TABLE[16], 16, bench.FINE)
-    assert low < -trim.shift_v(16, "tt") and high > 0 and high - low <= 3.2e-3
+    assert low < -trim.shift_v(16, "tt") and high > 0 and high - low <= 6.4e-3
 
 
 def test_searched_bracket_after_an_end_code_is_the_predicted_one(monkeypatch):
@@ -373,7 +373,7 @@ def test_pin_bracket_holds_every_shifted_step_at_every_corner():
     pin = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(pin)
     low, high = pin.BRACKET
-    assert round((high - low) / pin.RESOLUTION) == 32
+    assert round((high - low) / pin.RESOLUTION) == 64
     for corner, model in trim.ARRAY_MODEL.items():
         for code in range(1, trim.PIN_CODES - 1):
             # threshold at the shifted word of the found code, between zero and one shifted step

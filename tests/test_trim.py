@@ -64,11 +64,11 @@ def test_table_properties():
     assert ARRAY_BITS == len(trim.BIT_UNITS) == 9
 
 
-REACH_MISS = pytest.mark.xfail(reason="listed miss: with the extracted Di wiring the array reaches about 23 mV at "
-                                "ss_cold, under the 30 mV of trim_reach (signoff/pending)", strict=False)
+RESIDUAL_MISS = pytest.mark.xfail(reason="listed miss: the residual budget is widened toward the specification's "
+                                   "1.5 mV to give the reach, so the table leaves 1.49 mV at ff_hot against the plan's "
+                                   "1.4 mV (signoff/pending)", strict=False)
 
 
-@REACH_MISS
 @pytest.mark.parametrize("corner", CORNERS)
 def test_table_meets_the_specification(corner):
     rows = trim.report(TABLE, SHIFTED_TABLE)[corner]
@@ -77,8 +77,8 @@ def test_table_meets_the_specification(corner):
     assert rows["residual_mv"] <= trim.RESIDUAL_LIMIT_V * 1e3
 
 
-@REACH_MISS
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", [pytest.param(corner, marks=RESIDUAL_MISS) if corner == "ff_hot" else corner
+                                    for corner in CORNERS])
 def test_table_meets_the_plan_budgets(corner):
     rows = trim.report(TABLE, SHIFTED_TABLE)[corner]
     print(corner, rows)
@@ -215,7 +215,6 @@ def test_planted_offset_ends_within_half_a_step(corner, code, fraction):
 
 # searches over the whole span
 
-@REACH_MISS
 @pytest.mark.parametrize("corner", CORNERS)
 def test_search_leaves_the_worst_residual_over_the_span(corner):
     model = ARRAY_MODEL[corner]
@@ -458,7 +457,7 @@ def test_bit_error_takes_the_largest_miss_in_both_orders():
 
 def test_bit_weights_recovered_from_toggled_words():
     # the same total as the nominal array, so the weights read as they were drawn
-    weights = (0.30, 0.43, 1.0, 2.05, 3.9, 8.0, 16.3, 31.478, 64.3)
+    weights = (0.30, 0.43, 1.0, 2.05, 3.9, 8.0, 16.3, 31.47, 64.3)
     assert sum(weights) == pytest.approx(sum(trim.BIT_UNITS))
     model = {"fixed": 128.0, "slope": 51e-3}
     text = bench_log("ff_hot", model, weights)
@@ -466,7 +465,7 @@ def test_bit_weights_recovered_from_toggled_words():
     assert fit["bits"] == pytest.approx(weights, abs=0.01)
     assert fit["fixed"] == pytest.approx(128.0, rel=1e-3)
     assert fit["slope"] == pytest.approx(51e-3, rel=1e-3)
-    assert trim.bit_error(fit["bits"]) == pytest.approx(0.522, abs=0.01)
+    assert trim.bit_error(fit["bits"]) == pytest.approx(0.53, abs=0.01)
 
 
 def test_bit_weights_follow_the_whole_array_not_the_held_bit():
@@ -511,7 +510,9 @@ def test_generator_refuses_logs_without_bits_or_with_garbled_lines():
     with pytest.raises(ValueError):
         generator.fit_bits({"tt": no_bits})
     with pytest.raises(ValueError):
-        generator.fit_bits({"tt": text.replace("toggled (word 257): ", "toggled (word 257): x")})
+        garbled = text.replace(f"toggled (word {TABLE[16] ^ 1}): ", f"toggled (word {TABLE[16] ^ 1}): x")
+        assert garbled != text
+        generator.fit_bits({"tt": garbled})
     with pytest.raises(ValueError):
         generator.log_corner("model bench at tt, seed none\n")
 
