@@ -6,8 +6,10 @@ import re
 import sys
 from pathlib import Path
 
-SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)$")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+         "a": 1e-18, "": 1.0}
+# a SPICE number with its scale suffix; a trailing f after the suffix is the unit of a capacitor
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa]?)f?$")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("w", "ng", "as", "ad", "ps", "pd")
 

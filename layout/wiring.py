@@ -2,13 +2,11 @@
 """Wiring capacitance per net of an extracted netlist"""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
-         "a": 1e-18, "": 1.0}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa]?)f?$")
+from merge_fingers import value
+
 # nets and couplings that the layout budgets name
 NETS = ["DP", "DN", "HP", "HN", "LP", "LN", "INP", "INN"]
 COUPLINGS = [("DP", "DN"), ("HP", "HN"), ("DP", "VDDA"), ("DN", "VDDA"), ("HP", "VDDA"), ("HN", "VDDA"),
@@ -20,10 +18,10 @@ class NetlistError(Exception):
 
 
 def farads(text):
-    match = NUMBER.match(text.strip().lower())
-    if not match:
-        raise NetlistError(f"cannot read the capacitance {text!r}")
-    return float(match[1]) * SCALE[match[2]]
+    try:
+        return value(text)
+    except ValueError:
+        raise NetlistError(f"cannot read the capacitance {text!r}") from None
 
 
 def read(text):
