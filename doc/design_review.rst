@@ -190,3 +190,68 @@ calculation.
        at -899.4 mV), and the power bench converts +0.5 mV. The sampling bench starts with uic from every node at
        0 V, with its supplies and inputs ramped over 50 ns.
      - ``make power-scan``; ``power`` and ``sampling`` benches at every corner, with no fallback in their logs.
+
+A third review covered the trim and the comparator's energy after the core was drawn, with a table search on
+the trim model, C-V runs of single trim fingers, a clean-clone CI run and ten fresh DC inputs. DR-19, DR-20 and
+DR-22 concern the first-stage stop, which is not built yet, and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-18
+     - With K growing 1.38 times from ss_cold to ff_hot, no quarter-unit table gives 30 mV of reach, a 2.8 mV
+       largest step and a 1.4 mV residual together; the 0.15 x 0.5 um unit lost switched capacitance near the
+       HA trip at ss_cold.
+     - serious
+     - The HA tail runs from VREF, so the pair's current no longer rises at ff and 1.32 V, and the array is one
+       replicated 0.3 x 1.15 um cell. K grows 1.30 times. The cell still loses 15% of its switched capacitance
+       up to the trip at ss_cold; no cell geometry avoids it at that trip level, and that row is listed.
+     - Nominal ``trim`` bench (A and K of each mode at its trip level, each bit's weight) at every corner;
+       ``trim_unit`` bench, row ``trim_unit_flat`` (listed); rows ``trim_reach`` (listed, 29.8 mV at worst),
+       ``trim_step_max``, ``trim_forced_residual`` and ``offset_trimmed`` over 20 samples.
+   * - DR-19
+     - At 0.1 mV and ff_hot both latch nodes fall together, so the first inverter to switch is no completion,
+       and a stop on it would leave the latch hung.
+     - serious
+     - Open: the stop on completion (skewed detectors, not latched) is not built yet.
+     - Not run yet.
+   * - DR-20
+     - Once the first stage stops, the latch, SR latch and clock energy (372 fJ a decision) puts
+       ``latch_energy`` at 2.4 to 2.7 against 1.2.
+     - serious
+     - Open: the latch and clock energy is not cut yet; the row holds at 1.12 at tt without the stop.
+     - ``energy`` bench, row ``latch_energy``.
+   * - DR-21
+     - Large fingers of another geometry are not binary across corners (bit 8 of 1 x 2 um fingers 64.9 units at
+       ss_cold, 63.35 at ff_hot), which makes the middle carry non-monotone.
+     - serious
+     - Bits 4 to 8 are 1 to 16 copies of one cell, and bits 0 to 3 single fingers of the same width, their
+       lengths set from the measured weights.
+     - Nominal ``trim`` bench, row ``trim_bit_weights`` (largest miss 0.061 unit against 0.125 at ss_cold and
+       ff_hot).
+   * - DR-22
+     - The stop alone leaves the comparator at about 400 to 550 nW against its 250 nW budget.
+     - serious
+     - Open: the budget stays at 250 nW and ``comparator_power`` stays listed (682 nW at tt).
+     - ``energy`` bench, row ``comparator_power`` (listed).
+   * - DR-23
+     - Two layout builds at once under one TMPDIR break the kit's PCell loader, and a planted fault could not
+       build its layout.
+     - serious
+     - Every layout build gets a temporary folder of its own, and the GDS is written without timestamps.
+     - ``tests/test_layout_build.py``: three builds at once in three copies under one TMPDIR give the same
+       bytes; the faults check of the sign-off.
+   * - DR-24
+     - The extracted input wiring put the top-plate parasitic 8.5 fF over one unit, a 0.12% gain error, and a
+       fresh input 0.3 LSB above a step-3 threshold read one code low.
+     - minor
+     - The inputs run on short tracks inside the Di spines, 3.0 and 3.1 fF a side against 6.9 and 6.2 fF, so the
+       parasitic is about 4.6 fF over one unit, still above the quarter unit aimed at.
+     - ``model`` bench figure ``gain_error_pct`` at every corner and sample (0.028 to 0.053%); ``dc_codes`` at
+       every corner.

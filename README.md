@@ -4,16 +4,17 @@ suiva-sar is a 10-bit, 50 kS/s differential SAR ADC hard macro on IHP SG13G2 for
 a wearable or implantable sensing chip. It samples a ±1.0 V differential input around 0.5 V onto two
 512-unit capacitor arrays and converts it in eleven comparator decisions with generalized non-binary weights,
 so the first six decisions carry redundancy. The comparator is a PMOS-input double-tail design that decides
-the first five steps in a low-energy mode (LA) and switches six times the capacitance onto its integrating
-nodes for the last six (HA), which halves its input-referred noise. Its latch fires at a level set by two
-released keepers, so its own mismatch is divided by a first-stage gain of at least 6 at every corner. Its
-offset is trimmed in production through five static pins, which a table maps onto a 9-bit capacitive array
-in equal offset steps.
+the first five steps in a low-energy mode (LA) and switches about six times the capacitance onto its
+integrating nodes for the last six (HA), which lowers its input-referred noise. Its HA tail runs from VREF, so
+the input pair's current, and with it the trim slope, changes little between the slow cold and the fast hot
+corner. Its latch fires at a level set by two released keepers, so its own mismatch is divided by a
+first-stage gain of at least 6 at every corner. Its offset is trimmed in production through five static pins,
+which a table maps onto a 9-bit capacitive array of one replicated gate-capacitor cell in equal offset steps.
 
 ```
  VIP --[bootstrapped switch]--+-- top plate P --+------------------+
                               | cdac P, 11 caps |  comparator      |-- Q --+--> CMP
-                 bp_driver x10 on VREF          |  LA/HA, 7-bit    |       |
+                 bp_driver x10 on VREF          |  LA/HA, 9-bit    |       |
  VIN --[bootstrapped switch]--+-- top plate N --+  trim array      |       v
                               | cdac N, 11 caps        ^  ^  ^             sar_logic (SystemVerilog)
                  bp_driver x10 on VREF               clock mode trim        |  D[9:0], DONE
@@ -112,20 +113,21 @@ Run the unit tests and the whole sign-off, as CI does:
 tools/setup.sh && make check
 ```
 
-Other targets are `make rtl` (the logic image for d_cosim), `make logic-tb` (the Icarus testbenches),
-`make cdac` (regenerates `spice/cdac.sp`), `make trim-table` (regenerates `rtl/trim_table.svh` from
+Other targets are `make rtl` (the logic image for d_cosim), `make logic-tb` (the Icarus testbenches), `make
+cdac` (regenerates `spice/cdac.sp`), `make trim-table` (regenerates `rtl/trim_table.svh` from
 `suiva_sar/trim.py`), `make layout` (the comparator core's GDS in `build/gds`), `make extracted` (its
-extraction with merged fingers), `make layout-rules` (the project's own LU.b and wide-metal checks),
-`make layout-png` (the layout picture), `make flow` (the logic through the stock OpenROAD flow, in
+extraction with merged fingers, whose wiring per net `python3 layout/wiring.py
+build/extracted/comparator_merged.spice` prints), `make layout-rules` (the project's own LU.b and wide-metal
+checks), `make layout-png` (the layout picture), `make flow` (the logic through the stock OpenROAD flow, in
 `build/flow`), and, outside CI, `make crossings` (each block's bench at the crossings of the supply,
 temperature and passive ranges), `make trim-sweep` (forced offsets from -30 to +30 mV at ss_cold and ff_hot),
-`make power-scan` (power over the input range), `make drift` (the trimmed offset at 0 C and 70 C with the
-code found at 27 C), `make linearity` (the model's DNL, INL, SNDR, SFDR and ENOB at each corner, with their
-plots) and `make mismatch-plot` (offset and noise over mismatch, from a sign-off run). `signoff sim
-signoff/suiva_sar.toml BENCH --corner tt` runs one bench at one corner. `signoff/comparator.toml` signs off
-the drawn core alone (drc, lvs, extraction and its decision time). After a CI run, `python3
-tools/results_table.py build/signoff/suiva_sar "CI <commit>" README.md doc/datasheet.md` writes its results
-table into both documents.
+`make power-scan` (power over the input range), `make drift` (the trimmed offset at 0 C and 70 C with the code
+found at 27 C), `make drift-ends` (the same for a part near each end of the trim range), `make linearity` (the
+model's DNL, INL, SNDR, SFDR and ENOB at each corner, with their plots) and `make mismatch-plot` (offset and
+noise over mismatch, from a sign-off run). `signoff sim signoff/suiva_sar.toml BENCH --corner tt` runs one
+bench at one corner. `signoff/comparator.toml` signs off the drawn core alone (drc, lvs, extraction and its
+decision time). After a CI run, `python3 tools/results_table.py build/signoff/suiva_sar "CI <commit>" README.md
+doc/datasheet.md` writes its results table into both documents.
 
 | Folder | Contents |
 |---|---|
@@ -133,7 +135,7 @@ table into both documents.
 | `rtl/` | conversion logic, its trim table and its Icarus testbenches |
 | `model/` | real-number SystemVerilog model of the converter and its testbench |
 | `flow/` | OpenROAD flow script, its configuration and the logic's constraints |
-| `layout/` | comparator core layout, its finger merge and the LU.b and wide-metal checks |
+| `layout/` | comparator core layout, its finger merge, its wiring report and the LU.b and wide-metal checks |
 | `benches/` | ngspice decks and command benches |
 | `suiva_sar/` | weights, trim search, offset and noise estimators, code density, SNDR and SFDR, model runner |
 | `tools/` | generators of the arrays and the trim table, the datasheet's tables and plots, the drift run |

@@ -13,7 +13,7 @@ noise. Its offset is trimmed in production through five static pins.
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | VIP, VIN | input | 0 to 1.0 V | differential input, ±1.0 V full scale around 0.5 V, from a source of up to 10 kΩ a side |
-| VREF | supply | 1.0 V | DAC reference, supplies the bottom-plate drivers only |
+| VREF | supply | 1.0 V | DAC reference, supplies the bottom-plate drivers and the comparator's HA first stage |
 | VDDA | supply | 1.08 to 1.32 V | comparator and sampling switches |
 | VDDD | supply | 1.08 to 1.32 V | logic and its buffers |
 | VSS | ground | 0 V | common ground |
@@ -25,7 +25,9 @@ noise. Its offset is trimmed in production through five static pins.
 | DONE | output | one period | high for the period in which a new D is valid |
 | CMP | output | | comparator decision, for the trim search |
 
-The macro works from 1.08 to 1.32 V on VDDA and VDDD and from 0 to 70 °C.
+The macro works from 1.08 to 1.32 V on VDDA and VDDD and from 0 to 70 °C. In each of the six HA decisions of a
+conversion the comparator's first stage draws about 1.0 pC from VREF while CLK is low (1.3 µA on average at
+tt, `energy` bench), so decouple VREF at the macro as you would for the reference of the arrays.
 
 ## Timing
 
@@ -65,9 +67,25 @@ the lowest code whose majority is 0, and apply it to TRIM for normal conversions
 SAMPLE falls.
 
 In the tester state the logic moves the trim word half a step toward the next higher code, so the search ends
-on the code whose offset lies within half a step of zero. The trim covers ±28 mV of untrimmed offset at tt
-and ±22 mV at ss_cold on the extracted core, short of the ±30 mV that the specification asks for
-(`signoff/pending`, row `trim_reach`).
+on the code whose offset lies within half a step of zero. The offset steps between neighbouring codes are
+about 2.0 mV at ss_cold, 2.4 mV at tt and 2.8 mV at ff_hot, because the trim acts through the input pair's
+gm/I, which follows the absolute temperature. The trim covers ±30.2 mV of untrimmed offset at ss_cold on
+the nominal circuit, ±35.4 mV at tt and ±40.8 mV at ff_hot, but only ±29.8 mV on the worst of the 20 mismatch
+samples at ss_cold, just short of the ±30 mV that the specification asks for (`signoff/pending`, row
+`trim_reach`). With +30 mV or −30 mV forced onto the input, the search leaves at most 0.97 mV (sign-off run of
+a6ac196).
+
+## Trim over temperature at the ends of the range
+
+The offset that a trim cancels scales with the absolute temperature, so a part trimmed at 27 °C near an end of
+the range drifts by about a tenth of its untrimmed offset over the range. A nominal part with −30 mV or +30 mV
+forced onto its input was trimmed at 27 °C by the tester's search, and its offset was measured again at 0 °C
+and 70 °C with the code kept (`make drift-ends` on the tree of d76aadc).
+
+| Forced offset | Code found at 27 °C | Offset left at 27 °C | At 0 °C | At 70 °C |
+|---|---|---|---|---|
+| −30 mV | 3 | +0.97 mV | −1.03 mV | +4.29 mV |
+| +30 mV | 29 | −0.43 mV | +1.48 mV | −3.71 mV |
 
 ## Results
 
@@ -136,10 +154,11 @@ repeats it over the input range.
 
 ## Trimmed offset over temperature
 
-You trim each part once, at 27 °C, and the code then holds over the temperature range. Each of 20 mismatch
+You trim each part once, at 27 °C. Each of 20 mismatch
 samples and the nominal circuit at tt and 1.2 V was trimmed at 27 °C by the tester's search on the extracted
 core, and its offset was measured again at 0 °C and 70 °C with the code kept (`make drift` on the tree of
-commit 5540fd2).
+commit 5540fd2, on the first drawn core; it was not rerun on the redrawn core, whose trim near the ends of its
+range is described above).
 
 | Temperature | Worst offset over the 21 runs | Nominal circuit |
 |---|---|---|
@@ -151,7 +170,7 @@ The worst offset stays under the 1.5 mV to which the trimmed offset is held at e
 
 ## Linearity and spectrum
 
-The table below was written by `make linearity` on the tree of commit 5540fd2.
+The table below was written by `make linearity` on the tree of commit 3de2b06.
 
 <!-- linearity table: written by tools/datasheet.py -->
 
@@ -164,9 +183,9 @@ they resolve 1/16 LSB. SNDR, ENOB and SFDR come from a coherent sine of 0.95 V (
 
 | Corner | DNL (LSB) | INL (LSB) | Missing codes | SNDR (dB) | ENOB (bit) | SFDR (dBc) | Parameters | Model run |
 |---|---|---|---|---|---|---|---|---|
-| tt | -0.19 to +0.13 | -0.11 to +0.18 | none | 61.49 | 9.92 | 83.1 | `build/linearity/runs/spec/model/tt/model/model.params` | `build/linearity/model/tt` |
-| ss_cold | -0.19 to +0.13 | -0.13 to +0.16 | none | 61.51 | 9.92 | 84.4 | `build/linearity/runs/spec/model/ss_cold/model/model.params` | `build/linearity/model/ss_cold` |
-| ff_hot | -0.37 to +0.19 | -0.27 to +0.33 | none | 61.05 | 9.85 | 74.3 | `build/linearity/runs/spec/model/ff_hot/model/model.params` | `build/linearity/model/ff_hot` |
+| tt | -0.19 to +0.19 | -0.11 to +0.17 | none | 61.48 | 9.92 | 85.3 | `build/linearity/runs/spec/model/tt/model/model.params` | `build/linearity/model/tt` |
+| ss_cold | -0.12 to +0.13 | -0.11 to +0.12 | none | 61.49 | 9.92 | 84.7 | `build/linearity/runs/spec/model/ss_cold/model/model.params` | `build/linearity/model/ss_cold` |
+| ff_hot | -0.31 to +0.19 | -0.24 to +0.36 | none | 60.99 | 9.84 | 73.9 | `build/linearity/runs/spec/model/ff_hot/model/model.params` | `build/linearity/model/ff_hot` |
 
 ![Transfer curve, DNL and INL of the model at tt](transfer_dnl_inl.png)
 

@@ -606,23 +606,163 @@ then passed at 5 ns (`signoff sim signoff/suiva_sar.toml model --corner tt --sam
 A first cut of that retry passed its step limit under the name of a loop variable of the deck writer, so every
 block run got a limit of 11 s and stopped at once; a test now checks the transient line of each deck.
 
+## Layout builds side by side
+
+A clean-clone CI run of 171240c ended SIGNOFF FAIL, because the planted fault `ha_switch_polarity` could not
+build its layout. The kit's PCell loader writes each PCell module with its defines into Python's temporary
+folder as `<module>_pre.py`, imports it and deletes it, and signoff builds the faults side by side, so one build
+deleted another's file and KLayout stopped with FileNotFoundError. The Makefile now gives every layout build a
+temporary folder of its own, the script writes the GDS without timestamps through a partial file that it then
+renames, and `tests/test_layout_build.py` starts three builds at once in three copies under one TMPDIR and
+checks that they give the same bytes and leave nothing in that folder. A green run of that test proves no
+absence of the race, only that the builds no longer share the loader's folder.
+
+## Trim array redrawn
+
+The first drawn array had 1,640 single 0.15 x 0.5 um fingers spread over about 170 um, and its wiring doubled
+the fixed Di capacitance. Bits 4 to 8 are now 1, 2, 4, 8 and 16 copies of one 0.3 x 1.15 um cell of four units,
+bits 0 to 3 single fingers of the same width, each bit's HA part six times its Di part, and the array is a
+compact block right below the input pair. The cell's overlap and off-state capacitance is 0.24 of its switched
+part, against 0.38 for the old finger (C-V runs of single cells at ss_cold, tt and ff_hot). Wiring on the merged
+extraction of the final core (`python3 layout/wiring.py build/extracted/comparator_merged.spice`):
+
+| Net | First drawn core (fF) | Redrawn core (fF) | Largest couplings on the redrawn core (fF) |
+|---|---|---|---|
+| DP | 70.7 | 27.4 | VDDA 10.6, VSS 4.1, DN 3.5, TAIL 2.0 |
+| DN | 69.8 | 26.1 | VDDA 10.9, VSS 4.1, DP 3.5, MN 1.6 |
+| HP | 215.3 | 65.6 | VDDA 48.3, TWB8 6.6, TWB7 3.3 |
+| HN | 216.2 | 65.6 | VDDA 48.3, TWI8 6.6, TWI7 3.3 |
+| LP | 25.8 | 18.6 | VDDA 7.4, VSS 3.4 |
+| LN | 26.7 | 19.7 | VDDA 8.3, VSS 3.9 |
+| INP | 6.9 | 3.0 | VDDA 2.0, DP 0.5 |
+| INN | 6.2 | 3.1 | VDDA 2.2, DN 0.4 |
+
+DP to DN couples 3.5 fF (13.1 fF before) and HP to HN 0.06 fF (44 fF). Without the DP to DN coupling, which
+carries no current while both nodes ramp together, DP carries 23.9 fF against the layout budget of 25 fF. The
+HA nodes stay under their 80 fF. The core is 113 x 187 um; the HA rows are 80 um wide and the row that holds
+the small bits' HA parts 106 um. The inputs' wiring with the pair's gate capacitance in reset now exceeds the
+one-unit parasitic budget by about 4.6 fF (8.5 fF before), against the quarter unit (3.7 fF) aimed at, so the
+model bench's `gain_error_pct` reads 0.028 to 0.053% over the corners and samples (0.045% at tt nominal) in
+the sign-off run of a6ac196. Two faults of the first redraw are recorded from its runs: LVS found 36 unmatched
+nets when a row never drew the joined gate bar of its trim parts, and DRC found 10 V1.c1 errors where the via
+of a single-finger part stuck out past its strap; both are mended in the script.
+
+## Latch source node beside the clock spine
+
+With the redrawn array the trip bench and the noise bench at ff_hot stopped with "di_leave found nothing". XP,
+the source node of the DP-side latch pair, ran a spine two columns from the CLKB spine over most of the core's
+height and coupled 8.2 fF to it, while XN coupled almost nothing to any clock. At the evaluation edge CLKB fell,
+XP dropped from 1.07 to 0.70 V and pulled LP 130 mV below VDDA, so the latch nodes' mean had already left VDDA
+by the 20 mV that the benches measure from, and then crept back to just under it (hand run of the trip deck that
+signoff wrote, ff_hot, LA). The spine placement now keeps the latch nodes and their sources, like Di, the HA
+nodes and the inputs, two columns from every clock, mode and trim word spine; XP to CLKB is 2.0 fF and both
+benches measure at ff_hot.
+
+## Trim cell loses capacitance near the trip
+
+With its channel at VDDA, a PMOS gate-capacitor cell is only about 0.1 V above threshold at the HA trip level at
+ss_cold (515 mV with VDDA at 1.08 V), so its switched capacitance falls from 3.24 fF at Di = 0 to 2.75 fF at
+the trip, 15.2% (`trim_unit` bench, ss_cold; 3.4% at tt and 0.4% at ff_hot). Ten geometries from 0.15 x 0.5 um
+to 10 x 1 um lost 14.8 to 20% at a 523 mV trip (C-V runs of single cells at ss_cold), and every cell stays within
+2% only up to about 0.22 V. A lower trip at ss_cold does not close it, because the NMOS-input latch's trip falls
+from ss_cold to ff_hot (515, 449 and 385 mV HA), and ff_hot needs at least 0.27 V for `stage1_gain`. A three
+times weaker LA keeper and a stronger HA keeper moved the LA trip by 4 mV. The row `trim_unit_flat` is listed;
+closing it needs a trip level that rises from ss_cold to ff_hot.
+
+## Trim slope across corners
+
+The fitted slope K grew 1.44 times from ss_cold to ff_hot on the redrawn array with the VDDA tails (34.6 and
+50.0 mV, nominal trim bench), while fifteen steps of at most 2.8 mV at ff_hot reach 30 mV at ss_cold only for
+about 1.32 with the spread of A counted. The pair's gm/I at 1 mV common mode fell from 30.2 to 22.1 /V, because
+the tail's current rises at ff and 1.32 V. Attempts, each on the nominal benches at ss_cold and ff_hot:
+
+1. A wide, long tail of 1 x 40 um cut the ff_hot over ss_cold current only from 1.88 to about 1.74 times and puts
+   about 1 pF of channel on the tail node, which kicks Di at every evaluation edge. Rejected.
+2. A 16 x 0.25 um pair reached a gm/I ratio for K of 1.334, but adds about 5 fF of input capacitance. Rejected.
+3. Half the tail current gave 1.343 and broke the HA decision time. Rejected.
+4. The HA source alone from a 1.0 V source, 0.15 x 3 um, gave K ratio 1.339 and 491 ns at ss_cold (scratch copy
+   on the schematic with the layout's wiring budget).
+5. The whole HA tail from VREF, with the LA source switched off in HA, gave gm/I 30.9 and 24.2 /V, K ratio
+   1.285 and A of 59.9 and 55.7 units (hand runs of the signoff decks on the edited extraction). Both tails from
+   VREF gave a ratio of 1.273, but the LA decision at 0.5 V common mode took 735 ns at ss_cold, because the
+   pair then has too little headroom below 1.0 V. The comparator has a VREF pin, its HA tail is a 0.15 x 1.8 um
+   PMOS from VREF, and LA keeps its VDDA source.
+
+On the final core K is 34.9, 39.1 and 44.4 mV at ss_cold, tt and ff_hot (ratio 1.27) and A is 64.1, 58.9 and
+57.5 units (nominal trim bench in the sign-off run of a6ac196; the refit before it gave 34.5 and 44.9 mV), so
+W/A is 1.99 at ss_cold. A is 7% larger in units at ss_cold,
+because the cell loses capacitance there while the mode capacitor and the wiring do not, and that adds about
+4% to the ratio of the steps between the corners.
+
+## LA over HA energy after the redraw
+
+With the HA tail on VREF and the old 28 fF mode capacitors, LA over HA energy rose from 0.403 to 0.474 at tt
+against the project's 0.45 (energy bench), because the cut HA wiring and the 1.0 V HA supply lowered the HA
+energy more than the LA energy. A 9 um mode capacitor (about 120 fF) took it to 0.427, but raised A to 88 units
+at ss_cold and made the best table reach only 29.6 mV, with a 2.9 mV step at ff_hot. Six HA parts per trim unit
+in place of five, with 46 fF mode capacitors and the HA source shortened to 1.8 um, give 0.434 at tt and a table
+of 30.2 mV reach (energy and trim benches, nominal, on the extraction of each).
+
+## Fine trim bits light
+
+The first refit of the trim table on the redrawn core failed its own check: the three finest bits weighed 0.16 to
+0.19, 0.39 and 0.89 units against 0.25, 0.5 and 1 (nominal trim bench, words with one bit toggled), so the four
+fine bits summed to 3.4 units, 0.6 unit short of bit 4, and the word grid had a hole. Their switched part follows
+L - 0.095 um on the extracted core, not the L - 0.065 um assumed. The fingers are now 0.16, 0.23, 0.36 and 0.615
+um long, the largest miss is 0.061 unit (`trim_bit_weights`), and the table is built from the nominal weights.
+
+## Trim bench measurements
+
+The LA threshold at word 388 moved from between 10 and 12 mV to 4 mV when the cycle before it ran at word 0, so
+the first LA fit had an rms error of 2.5 mV and codes 24 and 31 did not repeat. Each bisection step now orders
+its cycles by word, HA before LA; the HA offsets were the same in both orders. The converter holds its word
+static, so this is a bench effect. Fitting the bit weights one after another did not converge in a synthetic
+test, so all weights are fitted together and scaled to the nominal total (with one bit held, its own 0.44 mV
+step set the scale of bit 8 to about 2%). A bracket of exactly a power of two resolutions took one halving too
+many from rounding, which cost the pin bench one converter run a corner. The nominal trim runs stall now and
+then with a timestep too small at 5 ns and pass at 2 ns.
+
+## Crossings on the redrawn core
+
+`make crossings` on the tree of a6ac196 (every run kept going after a missed row):
+
+| Crossing | Missed rows, with their figures | Met |
+|---|---|---|
+| ss_cold at 1.32 V | noise_mode_ratio 0.561, decision_time_ha 648 ns, energy_ratio_budget 0.469, comparator_power 735 nW | sampling, stage1_gain, energy_ratio, latch_energy 1.02, decision_time 211 ns, tail levels |
+| ff_hot at 1.08 V | latch_energy 1.67, comparator_power 693 nW | sampling, noise rows, stage1_gain, energy_ratio, tail levels |
+| ss_cold, MIM bcs, 1.08 V | noise_mode_ratio 0.581, comparator_power 496 nW | sampling, decision times, energy_ratio, energy_ratio_budget, latch_energy |
+| ff_hot, MIM wcs, 1.32 V | energy_ratio_budget 0.513, latch_energy 1.87, comparator_power 1090 nW | sampling, noise rows, stage1_gain |
+
+The HA decision at ss, 0 C and 1.32 V is new: the HA tail runs from VREF, so its current does not follow the
+supply while the keepers lift the HA trip level. Each missed crossing is listed in `signoff/pending` under a
+`crossings:` key.
+
+## Trim sweep and drift on the redrawn core
+
+`make trim-sweep` on the tree of d76aadc forced offsets from -30 to +30 mV in 5 mV steps onto the nominal
+comparator: the search left at most 1.07 mV at ss_cold (codes 1 to 31) and 1.35 mV at ff_hot (codes 5 to 27).
+`make drift-ends` trimmed the nominal part with -30 and +30 mV forced at 27 C (codes 3 and 29, 0.97 and 0.43 mV
+left) and measured it again with the code kept: -1.03 and +1.48 mV at 0 C, +4.29 and -3.71 mV at 70 C, about
+the tenth of the cancelled offset that a slope following the absolute temperature gives over 43 K.
+
 ## Rows still open, with their attempts
 
 Each row below is listed in `signoff/pending` and printed by every sign-off with its figure. The figures are
-those of CI ce114a1.
+those of the sign-off run of a6ac196 unless a run is named.
 
 | Row | Best figure | Attempts recorded above |
 |---|---|---|
-| `trim_reach` (specification, 30 mV) | 22.1 mV at ss_cold, 28.0 mV at tt, 33.3 mV at ff_hot | the table on the schematic (29.7 mV at ss_cold), the same table on the extracted core (19.0 mV), and the array model refitted on the extracted core with the codes spread over the whole array (22.5 mV nominal), under "Trim step and reach budgets do not close together" and "Trim reach lost to the extracted Di wiring" |
-| `trim_forced_residual` (project, 1.5 mV) | 7.5 mV at ss_cold, 2.0 mV at tt, 1.1 mV at ff_hot | follows the reach: with 30 mV forced the search runs off the end of the table |
-| `noise_mode_ratio` (project, 0.55) | 0.568 to 0.616 on the extracted core, 0.500 to 0.532 on the schematic | four on the schematic under "HA did not halve the noise", three on the extracted core under "HA over LA noise and the HA decision on the extracted core" |
-| `comparator_power` (project, 250 nW) | 750 nW at tt | two ways to stop the tail after the decision, both removed, under "Stopping the tail after the decision"; no third |
+| `trim_reach` (specification, 30 mV) | 29.80 mV at worst over the ss_cold samples, 58 of 60 samples at 30 mV or more, 30.19 mV nominal | on the first core the table on the schematic (29.7 mV), the same table on the extracted core (19.0 mV) and the array spread over the whole table (22.1 mV); on the redrawn array the VDDA tails (K ratio 1.44, 29.2 mV at best for a 2.8 mV step), the HA tail from VREF with 28 fF mode capacitors (30.4 mV in the table, LA over HA energy 0.47), with 120 fF mode capacitors (29.6 mV), and with six HA parts and 46 fF (30.2 mV in the table, 29.8 to 30.2 mV measured), under "Trim slope across corners" and "LA over HA energy after the redraw" |
+| `trim_unit_flat` (project, 2%) | 15.2% at ss_cold | ten cell geometries, a lower LA trip and a stronger HA keeper, under "Trim cell loses capacitance near the trip" |
+| `noise_mode_ratio` (project, 0.55) | 0.511 to 0.579 | four on the schematic under "HA did not halve the noise", three on the first extracted core under "HA over LA noise and the HA decision on the extracted core", and on the redrawn core 28, 85, 110 and 120 fF mode capacitors with five HA parts (0.577 to 0.596 at ss_cold) and 28 and 46 fF with six (0.579 to 0.582), hand runs of the noise decks that signoff wrote and `signoff sim` of the noise bench |
+| `comparator_power` (project, 250 nW) | 682 nW at tt | two ways to stop the tail after the decision, both removed, under "Stopping the tail after the decision"; the redrawn array lowered it from 750 nW |
 
-The trim reach and the step budget pull against each other with five pins. The trim slope K grows about 1.45
-times from ss_cold to ff_hot, so 30 mV of reach at ss_cold puts about 87 mV between the end codes at ff_hot.
-Over 31 steps that is 2.8 mV a step on average, already the project's largest step, and the logarithmic array
-makes the steps unequal, so the residual of the search at ff_hot would pass the 1.5 mV of `offset_trimmed`.
-A larger array or a smaller fixed Di capacitance raises the reach at every corner alike, and neither is built.
+`trim_forced_residual` is met on the redrawn core, 0.97 mV at worst with +30 and -30 mV forced. The reach misses
+on two ss_cold samples by at most 0.2 mV. With five pins the reach at ss_cold and the largest step at ff_hot pull
+against each other: fifteen steps of at most 2.8 mV at ff_hot span 30 mV at ss_cold only while the steps grow
+at most 1.4 times between the corners, and on the redrawn core they grow about 1.33 times at the middle of the
+array and 1.36 times near its ends. The table widens its residual budget toward the specification's 1.5 mV to
+reach 30 mV, so it leaves up to 1.49 mV at ff_hot in the model, and `offset_trimmed` reads 1.22 mV at worst.
 
 ## CI time with the model bench
 
