@@ -210,7 +210,7 @@ DR-22 concern the first-stage stop, which is not built yet, and stay open.
        HA trip at ss_cold.
      - serious
      - The HA tail runs from VREF, so the pair's current no longer rises at ff and 1.32 V, and the array is one
-       replicated 0.3 x 1.15 um cell. K grows 1.30 times. The cell still loses 15% of its switched capacitance
+       replicated 0.3 x 1.15 um cell. K grows 1.27 to 1.30 times. The cell still loses 15% of its switched capacitance
        up to the trip at ss_cold; no cell geometry avoids it at that trip level, and that row is listed.
      - Nominal ``trim`` bench (A and K of each mode at its trip level, each bit's weight) at every corner;
        ``trim_unit`` bench, row ``trim_unit_flat`` (listed); rows ``trim_reach`` (listed, 29.8 mV at worst),
@@ -251,7 +251,8 @@ DR-22 concern the first-stage stop, which is not built yet, and stay open.
      - The extracted input wiring put the top-plate parasitic 8.5 fF over one unit, a 0.12% gain error, and a
        fresh input 0.3 LSB above a step-3 threshold read one code low.
      - minor
-     - The inputs run on short tracks inside the Di spines, 3.0 and 3.1 fF a side against 6.9 and 6.2 fF, so the
-       parasitic is about 4.6 fF over one unit, still above the quarter unit aimed at.
+     - The inputs run on short tracks inside the Di spines, 3.0 and 3.1 fF a side against 6.9 and 6.2 fF. The
+       parasitic lies 0.14 to 0.27 of a unit over the one-unit budget, within a quarter unit at tt and ss_cold
+       and up to 0.02 unit over it at ff_hot.
      - ``model`` bench figure ``gain_error_pct`` at every corner and sample (0.028 to 0.053%); ``dc_codes`` at
        every corner.

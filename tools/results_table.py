@@ -18,6 +18,7 @@ NETLISTS = {
     "energy": "comparator extracted",
     "trim": "comparator extracted",
     "trip": "comparator extracted",
+    "trim_unit": "one trim cell, at the trip level of the extracted comparator",
     "dc_codes": "converter, comparator extracted",
     "pin_trim": "converter, comparator extracted",
     "power": "converter, comparator extracted",

@@ -37,11 +37,11 @@ How to use the macro, its timing, the trim procedure and its measured figures ar
 
 ## Results
 
-Each figure comes from the run named beside it. Run CI ce114a1 is `.ci/run` on a clean clone of commit ce114a1
+Each figure comes from the run named beside it. Run CI 4063995 is `.ci/run` on a clean clone of commit 4063995
 on 2026-12-25: `signoff run signoff/suiva_sar.toml`, whose verdict was SIGNOFF OPEN with only the items of
 `signoff/pending` open and all four planted faults caught, and `signoff run signoff/comparator.toml`, SIGNOFF
-PASS (drc with zero errors, lvs matched, the drawn core's decision time at every corner). It took 23.3 minutes
-on 8 cores. The table is written by `tools/results_table.py` from the run's
+PASS (drc with zero errors, lvs matched, the drawn core's decision time at every corner). It took 26.2 minutes
+and 185.7 CPU-minutes on 8 cores. The table is written by `tools/results_table.py` from the run's
 `build/signoff/suiva_sar/spec/table.md`. Worst is the value nearest its limit, or over it, over every
 corner and mismatch sample that the row runs.
 
@@ -55,43 +55,45 @@ reasons.
 <!-- results table: written by tools/results_table.py -->
 | Row | What | Limit | Worst | Unit | Where | Status | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| `dc_codes_typ` | eight DC inputs after trim, two on redundancy boundaries; whole converter as transistors | at most 1 | 1 | LSB | tt | met | converter, comparator extracted | CI ce114a1 |
-| `dc_codes_corners` | eight DC inputs after trim at every corner; whole converter as transistors | at most 2 | 1 | LSB | tt | met | converter, comparator extracted | CI ce114a1 |
-| `power` | VDDA plus VREF power at 50 kS/s; whole converter as transistors | at most 1 | 0.93047 | uW | tt | met | converter, comparator extracted | CI ce114a1 |
-| `offset_trimmed` | comparator offset after the tester's trim search; extracted layout | at most 1.5 | 1.125 | mV | ff_hot sample 19 | met | comparator extracted | CI ce114a1 |
-| `trim_reach` | untrimmed offset that the trim can cancel, either sign; extracted layout | at least 30 | 22.146 | mV | ss_cold sample 5 | missed | comparator extracted | CI ce114a1 |
-| `noise_ha` | high-accuracy mode input-referred noise, estimated from .noise; extracted layout | at most 0.5 | 0.090513 | mV rms | ff_hot | met | comparator extracted | CI ce114a1 |
-| `energy_ratio` | low-accuracy over high-accuracy energy per decision; extracted layout | at most 0.6 | 0.40283 |  | tt | met | comparator extracted | CI ce114a1 |
-| `sndr` | SNDR near Nyquist with capacitor mismatch and the offset shift between modes; model | at least 56 | 60.45 | dB | ff_hot sample 11 | met | model, from runs of the extracted comparator and the schematic switches and arrays | CI ce114a1 |
-| `sndr_stretch` | stretch goal; model | at least 59 | 60.45 | dB | ff_hot sample 11 | met (stretch) | model, from runs of the extracted comparator and the schematic switches and arrays | CI ce114a1 |
-| `model_agrees` | model codes against transistor codes on the eight DC inputs | at most 1 | 1 | LSB | tt | met | converter, comparator extracted, against the model | CI ce114a1 |
-| `logic_bench` | self-checking logic bench around the model, Icarus | at most 0 | 0 |  | tt | met | Icarus | CI ce114a1 |
-| `logic_reset` | outputs still unknown after reset, Icarus | at most 0 | 0 |  | tt | met | Icarus | CI ce114a1 |
-| `flow_violations` | routing violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | met | OpenROAD | CI ce114a1 |
-| `flow_setup` | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 8.7212 | ns | tt | met | OpenROAD | CI ce114a1 |
-| `flow_hold` | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1145 | ns | tt | met | OpenROAD | CI ce114a1 |
-| `flow_derate` | on-chip variation derate applied by the flow script, early and late | at least 5 | 5 | % | tt | met | OpenROAD | CI ce114a1 |
-| `sampling_ron` | on-resistance variation over 0 to 1 V; switch alone | at most 600 | 182.12 | ohm | ss_cold | met | schematic | CI ce114a1 |
-| `sampling_droop` | differential hold droop over 18 us at +899.4 mV; switch with its arrays | at most 0.5 | 0.0045473 | LSB | ff_hot | met | schematic | CI ce114a1 |
-| `noise_la` | low-energy mode input-referred noise, estimated from .noise | at most 0.6 | 0.15827 | mV rms | ff_hot | met | comparator extracted | CI ce114a1 |
-| `pair_gm_id_1mv` | gm/I of the input pair at 1 mV common mode, weak inversion | at least 15 | 22.076 | 1/V | ff_hot | met | comparator extracted | CI ce114a1 |
-| `pair_gm_id_500mv` | gm/I of the input pair at 0.5 V common mode, weak inversion | at least 15 | 26.312 | 1/V | ff_hot | met | comparator extracted | CI ce114a1 |
-| `tail_low` | lowest first-stage tail level over an evaluation and its edges, both modes | at least -50 | 82.53 | mV | ss_cold | met | comparator extracted | CI ce114a1 |
-| `tail_high` | margin of the highest first-stage tail level below VDDA, both modes | at least -50 | 25.46 | mV | tt | met | comparator extracted | CI ce114a1 |
-| `stage1_gain` | first-stage gain (gm/I) x V_Di with Di at the trip level, worst of both modes and every common mode | at least 6 | 6.8754 |  | ff_hot | met | comparator extracted | CI ce114a1 |
-| `noise_mode_ratio` | HA over LA noise estimate at 29 mV common mode, latch noise included | at most 0.55 | 0.61584 |  | ss_cold | missed | comparator extracted | CI ce114a1 |
-| `decision_time_ha` | HA decision at 0.49 mV and 1 mV common mode | at most 600 | 496.03 | ns | ss_cold | met | comparator extracted | CI ce114a1 |
-| `offset_sigma` | sigma of the untrimmed HA offset at 1 mV common mode, pin code 16 | at most 3 | 1.9824 | mV | ff_hot, sigma of 20 samples | met | comparator extracted | CI ce114a1 |
-| `trim_step_max` | largest offset step between neighbouring pin codes, at both ends of the table and across the array's largest carry | at most 2.8 | 2.3286 | mV | ff_hot | met | comparator extracted | CI ce114a1 |
-| `trim_forced_residual` | offset left by the tester's search with +30 and -30 mV forced onto the input, worse sign | at most 1.5 | 7.463 | mV | ss_cold | missed | comparator extracted | CI ce114a1 |
-| `pin_offset_trimmed` | offset after the tester's search through the pins, read from CMP; whole converter in the tester state | at most 1.5 | 0.020026 | mV | ss_cold | met | converter, comparator extracted | CI ce114a1 |
-| `ha_offset_shift` | HA offset at 29 mV common mode against 1 mV, trimmed | at least -2, at most 2 | -1.1875 | mV | ss_cold sample 9 | met | comparator extracted | CI ce114a1 |
-| `la_ha_offset` | LA offset minus HA offset after trim | at least -8, at most 8 | 1.9875 | mV | ff_hot sample 9 | met | comparator extracted | CI ce114a1 |
-| `energy_ratio_budget` | LA over HA energy per decision, the project's own budget | at most 0.45 | 0.40283 |  | tt | met | comparator extracted | CI ce114a1 |
-| `latch_energy` | latch, SR latch and clock energy over the LA first-stage energy | at most 1.2 | 0.97553 |  | tt | met | comparator extracted | CI ce114a1 |
-| `comparator_power` | comparator power at 50 kS/s, five LA and six HA decisions | at most 250 | 749.93 | nW | tt | missed | comparator extracted | CI ce114a1 |
-| `decision_time` | decision at 0.49 mV and 0.5 V common mode | at most 600 | 499.25 | ns | ss_cold | met | comparator extracted | CI ce114a1 |
-| `sndr_nominal` | SNDR near Nyquist on the model of the nominal circuit at each corner | at least 56 | 60.83 | dB | ff_hot | met | model, from runs of the extracted comparator and the schematic switches and arrays | CI ce114a1 |
+| `dc_codes_typ` | eight DC inputs after trim, two on redundancy boundaries; whole converter as transistors | at most 1 | 0 | LSB | tt | met | converter, comparator extracted | CI 4063995 |
+| `dc_codes_corners` | eight DC inputs after trim at every corner; whole converter as transistors | at most 2 | 0 | LSB | tt | met | converter, comparator extracted | CI 4063995 |
+| `power` | VDDA plus VREF power at 50 kS/s; whole converter as transistors | at most 1 | 0.85883 | uW | tt | met | converter, comparator extracted | CI 4063995 |
+| `offset_trimmed` | comparator offset after the tester's trim search; extracted layout | at most 1.5 | 1.2174 | mV | ff_hot sample 6 | met | comparator extracted | CI 4063995 |
+| `trim_reach` | untrimmed offset that the trim can cancel, either sign; extracted layout | at least 30 | 29.797 | mV | ss_cold sample 17 | missed | comparator extracted | CI 4063995 |
+| `noise_ha` | high-accuracy mode input-referred noise, estimated from .noise; extracted layout | at most 0.5 | 0.085722 | mV rms | ff_hot | met | comparator extracted | CI 4063995 |
+| `energy_ratio` | low-accuracy over high-accuracy energy per decision; extracted layout | at most 0.6 | 0.43401 |  | tt | met | comparator extracted | CI 4063995 |
+| `sndr` | SNDR near Nyquist with capacitor mismatch and the offset shift between modes; model | at least 56 | 60.46 | dB | ff_hot sample 11 | met | model, from runs of the extracted comparator and the schematic switches and arrays | CI 4063995 |
+| `sndr_stretch` | stretch goal; model | at least 59 | 60.46 | dB | ff_hot sample 11 | met (stretch) | model, from runs of the extracted comparator and the schematic switches and arrays | CI 4063995 |
+| `model_agrees` | model codes against transistor codes on the eight DC inputs | at most 1 | 0 | LSB | tt | met | converter, comparator extracted, against the model | CI 4063995 |
+| `logic_bench` | self-checking logic bench around the model, Icarus | at most 0 | 0 |  | tt | met | Icarus | CI 4063995 |
+| `logic_reset` | outputs still unknown after reset, Icarus | at most 0 | 0 |  | tt | met | Icarus | CI 4063995 |
+| `flow_violations` | routing violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | met | OpenROAD | CI 4063995 |
+| `flow_setup` | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 8.665 | ns | tt | met | OpenROAD | CI 4063995 |
+| `flow_hold` | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1393 | ns | tt | met | OpenROAD | CI 4063995 |
+| `flow_derate` | on-chip variation derate applied by the flow script, early and late | at least 5 | 5 | % | tt | met | OpenROAD | CI 4063995 |
+| `sampling_ron` | on-resistance variation over 0 to 1 V; switch alone | at most 600 | 182.11 | ohm | ss_cold | met | schematic | CI 4063995 |
+| `sampling_droop` | differential hold droop over 18 us at +899.4 mV; switch with its arrays | at most 0.5 | 0.018416 | LSB | ff_hot | met | schematic | CI 4063995 |
+| `noise_la` | low-energy mode input-referred noise, estimated from .noise | at most 0.6 | 0.16695 | mV rms | ff_hot | met | comparator extracted | CI 4063995 |
+| `pair_gm_id_1mv` | gm/I of the input pair at 1 mV common mode, weak inversion | at least 15 | 23.57 | 1/V | ff_hot | met | comparator extracted | CI 4063995 |
+| `pair_gm_id_500mv` | gm/I of the input pair at 0.5 V common mode, weak inversion | at least 15 | 26.284 | 1/V | ff_hot | met | comparator extracted | CI 4063995 |
+| `tail_low` | lowest first-stage tail level over an evaluation and its edges, both modes | at least -50 | 26.323 | mV | ss_cold | met | comparator extracted | CI 4063995 |
+| `tail_high` | margin of the highest first-stage tail level below VDDA, both modes | at least -50 | 33.836 | mV | tt | met | comparator extracted | CI 4063995 |
+| `stage1_gain` | first-stage gain (gm/I) x V_Di with Di at the trip level, worst of both modes and every common mode | at least 6 | 7.5437 |  | ff_hot | met | comparator extracted | CI 4063995 |
+| `noise_mode_ratio` | HA over LA noise estimate at 29 mV common mode, latch noise included | at most 0.55 | 0.57876 |  | ss_cold | missed | comparator extracted | CI 4063995 |
+| `decision_time_ha` | HA decision at 0.49 mV and 1 mV common mode | at most 600 | 505.5 | ns | ss_cold | met | comparator extracted | CI 4063995 |
+| `offset_sigma` | sigma of the untrimmed HA offset at 1 mV common mode, pin code 16 | at most 3 | 2.0573 | mV | ff_hot, sigma of 20 samples | met | comparator extracted | CI 4063995 |
+| `trim_unit_flat` | trim cell's switched capacitance change from Di = 0 to the HA trip level | at most 2 | 15.177 | % | ss_cold | missed | one trim cell, at the trip level of the extracted comparator | CI 4063995 |
+| `trim_step_max` | largest offset step between neighbouring pin codes, at both ends of the table and across the array's largest carry | at most 2.8 | 2.7691 | mV | ff_hot | met | comparator extracted | CI 4063995 |
+| `trim_forced_residual` | offset left by the tester's search with +30 and -30 mV forced onto the input, worse sign | at most 1.5 | 0.96922 | mV | tt | met | comparator extracted | CI 4063995 |
+| `trim_bit_weights` | largest miss of a trim bit's weight against its nominal one, from words that set and clear each bit | at most 0.125 | 0.060582 | units | ff_hot | met | comparator extracted | CI 4063995 |
+| `pin_offset_trimmed` | offset after the tester's search through the pins, read from CMP; whole converter in the tester state | at most 1.5 | 0.32514 | mV | tt | met | converter, comparator extracted | CI 4063995 |
+| `ha_offset_shift` | HA offset at 29 mV common mode against 1 mV, trimmed | at least -2, at most 2 | 0.8 | mV | ss_cold sample 1 | met | comparator extracted | CI 4063995 |
+| `la_ha_offset` | LA offset minus HA offset after trim | at least -8, at most 8 | 1.9 | mV | ss_cold sample 20 | met | comparator extracted | CI 4063995 |
+| `energy_ratio_budget` | LA over HA energy per decision, the project's own budget | at most 0.45 | 0.43401 |  | tt | met | comparator extracted | CI 4063995 |
+| `latch_energy` | latch, SR latch and clock energy over the LA first-stage energy | at most 1.2 | 1.1192 |  | tt | met | comparator extracted | CI 4063995 |
+| `comparator_power` | comparator power at 50 kS/s, five LA and six HA decisions | at most 250 | 682.25 | nW | tt | missed | comparator extracted | CI 4063995 |
+| `decision_time` | decision at 0.49 mV and 0.5 V common mode | at most 600 | 439.79 | ns | ss_cold | met | comparator extracted | CI 4063995 |
+| `sndr_nominal` | SNDR near Nyquist on the model of the nominal circuit at each corner | at least 56 | 60.99 | dB | ff_hot | met | model, from runs of the extracted comparator and the schematic switches and arrays | CI 4063995 |
 <!-- end of results table -->
 
 ## Building and testing

@@ -72,8 +72,7 @@ about 2.0 mV at ss_cold, 2.4 mV at tt and 2.8 mV at ff_hot, because the trim act
 gm/I, which follows the absolute temperature. The trim covers ±30.2 mV of untrimmed offset at ss_cold on
 the nominal circuit, ±35.4 mV at tt and ±40.8 mV at ff_hot, but only ±29.8 mV on the worst of the 20 mismatch
 samples at ss_cold, just short of the ±30 mV that the specification asks for (`signoff/pending`, row
-`trim_reach`). With +30 mV or −30 mV forced onto the input, the search leaves at most 0.97 mV (sign-off run of
-a6ac196).
+`trim_reach`). With +30 mV or −30 mV forced onto the input, the search leaves at most 0.97 mV (CI 4063995).
 
 ## Trim over temperature at the ends of the range
 
@@ -89,8 +88,8 @@ and 70 °C with the code kept (`make drift-ends` on the tree of d76aadc).
 
 ## Results
 
-Every figure below comes from the run named beside it. Run CI ce114a1 is `.ci/run` on a clean clone of commit
-ce114a1: `signoff run signoff/suiva_sar.toml`, whose verdict was SIGNOFF OPEN with only the rows of
+Every figure below comes from the run named beside it. Run CI 4063995 is `.ci/run` on a clean clone of commit
+4063995: `signoff run signoff/suiva_sar.toml`, whose verdict was SIGNOFF OPEN with only the rows of
 `signoff/pending` open. Worst is the value nearest its limit, or over it, over every
 corner and mismatch sample that the row runs. The Netlist column says what was simulated: the comparator is
 its drawn core, extracted with capacitance, in every bench that holds it, and the sampling switches, arrays
@@ -100,43 +99,45 @@ block runs of the same corner and sample. Rows missed are listed in `signoff/pen
 <!-- results table: written by tools/results_table.py -->
 | Row | What | Limit | Worst | Unit | Where | Status | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| `dc_codes_typ` | eight DC inputs after trim, two on redundancy boundaries; whole converter as transistors | at most 1 | 1 | LSB | tt | met | converter, comparator extracted | CI ce114a1 |
-| `dc_codes_corners` | eight DC inputs after trim at every corner; whole converter as transistors | at most 2 | 1 | LSB | tt | met | converter, comparator extracted | CI ce114a1 |
-| `power` | VDDA plus VREF power at 50 kS/s; whole converter as transistors | at most 1 | 0.93047 | uW | tt | met | converter, comparator extracted | CI ce114a1 |
-| `offset_trimmed` | comparator offset after the tester's trim search; extracted layout | at most 1.5 | 1.125 | mV | ff_hot sample 19 | met | comparator extracted | CI ce114a1 |
-| `trim_reach` | untrimmed offset that the trim can cancel, either sign; extracted layout | at least 30 | 22.146 | mV | ss_cold sample 5 | missed | comparator extracted | CI ce114a1 |
-| `noise_ha` | high-accuracy mode input-referred noise, estimated from .noise; extracted layout | at most 0.5 | 0.090513 | mV rms | ff_hot | met | comparator extracted | CI ce114a1 |
-| `energy_ratio` | low-accuracy over high-accuracy energy per decision; extracted layout | at most 0.6 | 0.40283 |  | tt | met | comparator extracted | CI ce114a1 |
-| `sndr` | SNDR near Nyquist with capacitor mismatch and the offset shift between modes; model | at least 56 | 60.45 | dB | ff_hot sample 11 | met | model, from runs of the extracted comparator and the schematic switches and arrays | CI ce114a1 |
-| `sndr_stretch` | stretch goal; model | at least 59 | 60.45 | dB | ff_hot sample 11 | met (stretch) | model, from runs of the extracted comparator and the schematic switches and arrays | CI ce114a1 |
-| `model_agrees` | model codes against transistor codes on the eight DC inputs | at most 1 | 1 | LSB | tt | met | converter, comparator extracted, against the model | CI ce114a1 |
-| `logic_bench` | self-checking logic bench around the model, Icarus | at most 0 | 0 |  | tt | met | Icarus | CI ce114a1 |
-| `logic_reset` | outputs still unknown after reset, Icarus | at most 0 | 0 |  | tt | met | Icarus | CI ce114a1 |
-| `flow_violations` | routing violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | met | OpenROAD | CI ce114a1 |
-| `flow_setup` | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 8.7212 | ns | tt | met | OpenROAD | CI ce114a1 |
-| `flow_hold` | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1145 | ns | tt | met | OpenROAD | CI ce114a1 |
-| `flow_derate` | on-chip variation derate applied by the flow script, early and late | at least 5 | 5 | % | tt | met | OpenROAD | CI ce114a1 |
-| `sampling_ron` | on-resistance variation over 0 to 1 V; switch alone | at most 600 | 182.12 | ohm | ss_cold | met | schematic | CI ce114a1 |
-| `sampling_droop` | differential hold droop over 18 us at +899.4 mV; switch with its arrays | at most 0.5 | 0.0045473 | LSB | ff_hot | met | schematic | CI ce114a1 |
-| `noise_la` | low-energy mode input-referred noise, estimated from .noise | at most 0.6 | 0.15827 | mV rms | ff_hot | met | comparator extracted | CI ce114a1 |
-| `pair_gm_id_1mv` | gm/I of the input pair at 1 mV common mode, weak inversion | at least 15 | 22.076 | 1/V | ff_hot | met | comparator extracted | CI ce114a1 |
-| `pair_gm_id_500mv` | gm/I of the input pair at 0.5 V common mode, weak inversion | at least 15 | 26.312 | 1/V | ff_hot | met | comparator extracted | CI ce114a1 |
-| `tail_low` | lowest first-stage tail level over an evaluation and its edges, both modes | at least -50 | 82.53 | mV | ss_cold | met | comparator extracted | CI ce114a1 |
-| `tail_high` | margin of the highest first-stage tail level below VDDA, both modes | at least -50 | 25.46 | mV | tt | met | comparator extracted | CI ce114a1 |
-| `stage1_gain` | first-stage gain (gm/I) x V_Di with Di at the trip level, worst of both modes and every common mode | at least 6 | 6.8754 |  | ff_hot | met | comparator extracted | CI ce114a1 |
-| `noise_mode_ratio` | HA over LA noise estimate at 29 mV common mode, latch noise included | at most 0.55 | 0.61584 |  | ss_cold | missed | comparator extracted | CI ce114a1 |
-| `decision_time_ha` | HA decision at 0.49 mV and 1 mV common mode | at most 600 | 496.03 | ns | ss_cold | met | comparator extracted | CI ce114a1 |
-| `offset_sigma` | sigma of the untrimmed HA offset at 1 mV common mode, pin code 16 | at most 3 | 1.9824 | mV | ff_hot, sigma of 20 samples | met | comparator extracted | CI ce114a1 |
-| `trim_step_max` | largest offset step between neighbouring pin codes, at both ends of the table and across the array's largest carry | at most 2.8 | 2.3286 | mV | ff_hot | met | comparator extracted | CI ce114a1 |
-| `trim_forced_residual` | offset left by the tester's search with +30 and -30 mV forced onto the input, worse sign | at most 1.5 | 7.463 | mV | ss_cold | missed | comparator extracted | CI ce114a1 |
-| `pin_offset_trimmed` | offset after the tester's search through the pins, read from CMP; whole converter in the tester state | at most 1.5 | 0.020026 | mV | ss_cold | met | converter, comparator extracted | CI ce114a1 |
-| `ha_offset_shift` | HA offset at 29 mV common mode against 1 mV, trimmed | at least -2, at most 2 | -1.1875 | mV | ss_cold sample 9 | met | comparator extracted | CI ce114a1 |
-| `la_ha_offset` | LA offset minus HA offset after trim | at least -8, at most 8 | 1.9875 | mV | ff_hot sample 9 | met | comparator extracted | CI ce114a1 |
-| `energy_ratio_budget` | LA over HA energy per decision, the project's own budget | at most 0.45 | 0.40283 |  | tt | met | comparator extracted | CI ce114a1 |
-| `latch_energy` | latch, SR latch and clock energy over the LA first-stage energy | at most 1.2 | 0.97553 |  | tt | met | comparator extracted | CI ce114a1 |
-| `comparator_power` | comparator power at 50 kS/s, five LA and six HA decisions | at most 250 | 749.93 | nW | tt | missed | comparator extracted | CI ce114a1 |
-| `decision_time` | decision at 0.49 mV and 0.5 V common mode | at most 600 | 499.25 | ns | ss_cold | met | comparator extracted | CI ce114a1 |
-| `sndr_nominal` | SNDR near Nyquist on the model of the nominal circuit at each corner | at least 56 | 60.83 | dB | ff_hot | met | model, from runs of the extracted comparator and the schematic switches and arrays | CI ce114a1 |
+| `dc_codes_typ` | eight DC inputs after trim, two on redundancy boundaries; whole converter as transistors | at most 1 | 0 | LSB | tt | met | converter, comparator extracted | CI 4063995 |
+| `dc_codes_corners` | eight DC inputs after trim at every corner; whole converter as transistors | at most 2 | 0 | LSB | tt | met | converter, comparator extracted | CI 4063995 |
+| `power` | VDDA plus VREF power at 50 kS/s; whole converter as transistors | at most 1 | 0.85883 | uW | tt | met | converter, comparator extracted | CI 4063995 |
+| `offset_trimmed` | comparator offset after the tester's trim search; extracted layout | at most 1.5 | 1.2174 | mV | ff_hot sample 6 | met | comparator extracted | CI 4063995 |
+| `trim_reach` | untrimmed offset that the trim can cancel, either sign; extracted layout | at least 30 | 29.797 | mV | ss_cold sample 17 | missed | comparator extracted | CI 4063995 |
+| `noise_ha` | high-accuracy mode input-referred noise, estimated from .noise; extracted layout | at most 0.5 | 0.085722 | mV rms | ff_hot | met | comparator extracted | CI 4063995 |
+| `energy_ratio` | low-accuracy over high-accuracy energy per decision; extracted layout | at most 0.6 | 0.43401 |  | tt | met | comparator extracted | CI 4063995 |
+| `sndr` | SNDR near Nyquist with capacitor mismatch and the offset shift between modes; model | at least 56 | 60.46 | dB | ff_hot sample 11 | met | model, from runs of the extracted comparator and the schematic switches and arrays | CI 4063995 |
+| `sndr_stretch` | stretch goal; model | at least 59 | 60.46 | dB | ff_hot sample 11 | met (stretch) | model, from runs of the extracted comparator and the schematic switches and arrays | CI 4063995 |
+| `model_agrees` | model codes against transistor codes on the eight DC inputs | at most 1 | 0 | LSB | tt | met | converter, comparator extracted, against the model | CI 4063995 |
+| `logic_bench` | self-checking logic bench around the model, Icarus | at most 0 | 0 |  | tt | met | Icarus | CI 4063995 |
+| `logic_reset` | outputs still unknown after reset, Icarus | at most 0 | 0 |  | tt | met | Icarus | CI 4063995 |
+| `flow_violations` | routing violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | met | OpenROAD | CI 4063995 |
+| `flow_setup` | worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 8.665 | ns | tt | met | OpenROAD | CI 4063995 |
+| `flow_hold` | worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1393 | ns | tt | met | OpenROAD | CI 4063995 |
+| `flow_derate` | on-chip variation derate applied by the flow script, early and late | at least 5 | 5 | % | tt | met | OpenROAD | CI 4063995 |
+| `sampling_ron` | on-resistance variation over 0 to 1 V; switch alone | at most 600 | 182.11 | ohm | ss_cold | met | schematic | CI 4063995 |
+| `sampling_droop` | differential hold droop over 18 us at +899.4 mV; switch with its arrays | at most 0.5 | 0.018416 | LSB | ff_hot | met | schematic | CI 4063995 |
+| `noise_la` | low-energy mode input-referred noise, estimated from .noise | at most 0.6 | 0.16695 | mV rms | ff_hot | met | comparator extracted | CI 4063995 |
+| `pair_gm_id_1mv` | gm/I of the input pair at 1 mV common mode, weak inversion | at least 15 | 23.57 | 1/V | ff_hot | met | comparator extracted | CI 4063995 |
+| `pair_gm_id_500mv` | gm/I of the input pair at 0.5 V common mode, weak inversion | at least 15 | 26.284 | 1/V | ff_hot | met | comparator extracted | CI 4063995 |
+| `tail_low` | lowest first-stage tail level over an evaluation and its edges, both modes | at least -50 | 26.323 | mV | ss_cold | met | comparator extracted | CI 4063995 |
+| `tail_high` | margin of the highest first-stage tail level below VDDA, both modes | at least -50 | 33.836 | mV | tt | met | comparator extracted | CI 4063995 |
+| `stage1_gain` | first-stage gain (gm/I) x V_Di with Di at the trip level, worst of both modes and every common mode | at least 6 | 7.5437 |  | ff_hot | met | comparator extracted | CI 4063995 |
+| `noise_mode_ratio` | HA over LA noise estimate at 29 mV common mode, latch noise included | at most 0.55 | 0.57876 |  | ss_cold | missed | comparator extracted | CI 4063995 |
+| `decision_time_ha` | HA decision at 0.49 mV and 1 mV common mode | at most 600 | 505.5 | ns | ss_cold | met | comparator extracted | CI 4063995 |
+| `offset_sigma` | sigma of the untrimmed HA offset at 1 mV common mode, pin code 16 | at most 3 | 2.0573 | mV | ff_hot, sigma of 20 samples | met | comparator extracted | CI 4063995 |
+| `trim_unit_flat` | trim cell's switched capacitance change from Di = 0 to the HA trip level | at most 2 | 15.177 | % | ss_cold | missed | one trim cell, at the trip level of the extracted comparator | CI 4063995 |
+| `trim_step_max` | largest offset step between neighbouring pin codes, at both ends of the table and across the array's largest carry | at most 2.8 | 2.7691 | mV | ff_hot | met | comparator extracted | CI 4063995 |
+| `trim_forced_residual` | offset left by the tester's search with +30 and -30 mV forced onto the input, worse sign | at most 1.5 | 0.96922 | mV | tt | met | comparator extracted | CI 4063995 |
+| `trim_bit_weights` | largest miss of a trim bit's weight against its nominal one, from words that set and clear each bit | at most 0.125 | 0.060582 | units | ff_hot | met | comparator extracted | CI 4063995 |
+| `pin_offset_trimmed` | offset after the tester's search through the pins, read from CMP; whole converter in the tester state | at most 1.5 | 0.32514 | mV | tt | met | converter, comparator extracted | CI 4063995 |
+| `ha_offset_shift` | HA offset at 29 mV common mode against 1 mV, trimmed | at least -2, at most 2 | 0.8 | mV | ss_cold sample 1 | met | comparator extracted | CI 4063995 |
+| `la_ha_offset` | LA offset minus HA offset after trim | at least -8, at most 8 | 1.9 | mV | ss_cold sample 20 | met | comparator extracted | CI 4063995 |
+| `energy_ratio_budget` | LA over HA energy per decision, the project's own budget | at most 0.45 | 0.43401 |  | tt | met | comparator extracted | CI 4063995 |
+| `latch_energy` | latch, SR latch and clock energy over the LA first-stage energy | at most 1.2 | 1.1192 |  | tt | met | comparator extracted | CI 4063995 |
+| `comparator_power` | comparator power at 50 kS/s, five LA and six HA decisions | at most 250 | 682.25 | nW | tt | missed | comparator extracted | CI 4063995 |
+| `decision_time` | decision at 0.49 mV and 0.5 V common mode | at most 600 | 439.79 | ns | ss_cold | met | comparator extracted | CI 4063995 |
+| `sndr_nominal` | SNDR near Nyquist on the model of the nominal circuit at each corner | at least 56 | 60.99 | dB | ff_hot | met | model, from runs of the extracted comparator and the schematic switches and arrays | CI 4063995 |
 <!-- end of results table -->
 
 ## Power by supply
@@ -147,26 +148,28 @@ repeats it over the input range.
 
 | Supply | Power at tt, 1.2 V, 27 °C | Run |
 |---|---|---|
-| VDDA (comparator, sampling switches) | 0.711 µW | CI ce114a1 |
-| VREF (bottom-plate drivers) | 0.220 µW | CI ce114a1 |
-| VDDA and VREF, against 1 µW | 0.930 µW | CI ce114a1 |
-| VDDD (logic and its buffers, not counted in the 1 µW) | 0.076 µW | CI ce114a1 |
+| VDDA (comparator's LA stage, latch and clock, sampling switches) | 0.327 µW | CI 4063995 |
+| VREF (bottom-plate drivers, comparator's HA stage) | 0.532 µW | CI 4063995 |
+| VDDA and VREF, against 1 µW | 0.859 µW | CI 4063995 |
+| VDDD (logic and its buffers, not counted in the 1 µW) | 0.083 µW | CI 4063995 |
+
+The comparator's energy per decision at tt is 725 fJ in LA and 1670 fJ in HA, of which 342 fJ and 1044 fJ are
+its first stage (`energy` bench, CI 4063995), so it draws 682 nW at 50 kS/s.
 
 ## Trimmed offset over temperature
 
-You trim each part once, at 27 °C. Each of 20 mismatch
-samples and the nominal circuit at tt and 1.2 V was trimmed at 27 °C by the tester's search on the extracted
-core, and its offset was measured again at 0 °C and 70 °C with the code kept (`make drift` on the tree of
-commit 5540fd2, on the first drawn core; it was not rerun on the redrawn core, whose trim near the ends of its
-range is described above).
+You trim each part once, at 27 °C. Each of 20 mismatch samples and the nominal circuit at tt and 1.2 V was
+trimmed at 27 °C by the tester's search on the extracted core, and its offset was measured again at 0 °C and
+70 °C with the code kept (`make drift` on the tree of commit 4063995).
 
 | Temperature | Worst offset over the 21 runs | Nominal circuit |
 |---|---|---|
-| 0 °C | 0.94 mV | −0.03 mV |
-| 27 °C (trimmed here) | 0.96 mV | 0.03 mV |
-| 70 °C | 1.28 mV | −0.08 mV |
+| 0 °C | 1.23 mV | +0.28 mV |
+| 27 °C (trimmed here) | 1.11 mV | +0.32 mV |
+| 70 °C | 1.53 mV | +0.33 mV |
 
-The worst offset stays under the 1.5 mV to which the trimmed offset is held at every corner.
+At 70 °C one sample keeps 1.53 mV, just over the 1.5 mV to which the trimmed offset is held at each corner.
+If that matters in your system, trim at the temperature of use.
 
 ## Linearity and spectrum
 

@@ -640,10 +640,10 @@ extraction of the final core (`python3 layout/wiring.py build/extracted/comparat
 DP to DN couples 3.5 fF (13.1 fF before) and HP to HN 0.06 fF (44 fF). Without the DP to DN coupling, which
 carries no current while both nodes ramp together, DP carries 23.9 fF against the layout budget of 25 fF. The
 HA nodes stay under their 80 fF. The core is 113 x 187 um; the HA rows are 80 um wide and the row that holds
-the small bits' HA parts 106 um. The inputs' wiring with the pair's gate capacitance in reset now exceeds the
-one-unit parasitic budget by about 4.6 fF (8.5 fF before), against the quarter unit (3.7 fF) aimed at, so the
-model bench's `gain_error_pct` reads 0.028 to 0.053% over the corners and samples (0.045% at tt nominal) in
-the sign-off run of a6ac196. Two faults of the first redraw are recorded from its runs: LVS found 36 unmatched
+the small bits' HA parts 106 um. The model bench's `gain_error_pct`, taken from the measured array steps with
+the top-plate parasitic, reads 0.045% at tt nominal and 0.028 to 0.053% over the corners and samples in the
+sign-off run of a6ac196 (0.12% on the first drawn core), so the parasitic lies 0.14 to 0.27 of a unit over the
+one-unit budget: within the quarter unit aimed at at tt and ss_cold, and up to 0.02 unit over it at ff_hot. Two faults of the first redraw are recorded from its runs: LVS found 36 unmatched
 nets when a row never drew the joined gate bar of its trim parts, and DRC found 10 V1.c1 errors where the via
 of a single-finger part stuck out past its strap; both are mended in the script.
 
@@ -744,11 +744,14 @@ comparator: the search left at most 1.07 mV at ss_cold (codes 1 to 31) and 1.35 
 `make drift-ends` trimmed the nominal part with -30 and +30 mV forced at 27 C (codes 3 and 29, 0.97 and 0.43 mV
 left) and measured it again with the code kept: -1.03 and +1.48 mV at 0 C, +4.29 and -3.71 mV at 70 C, about
 the tenth of the cancelled offset that a slope following the absolute temperature gives over 43 K.
+`make drift` on the tree of 4063995 (20 samples and the nominal circuit at tt, each trimmed at 27 C) left at most
+1.11 mV at 27 C, 1.23 mV at 0 C and 1.53 mV at 70 C, one sample just over the 1.5 mV to which the trimmed offset
+is held at each corner (0.94 and 1.28 mV on the first drawn core).
 
 ## Rows still open, with their attempts
 
 Each row below is listed in `signoff/pending` and printed by every sign-off with its figure. The figures are
-those of the sign-off run of a6ac196 unless a run is named.
+those of CI 4063995, which gave the same figures as the sign-off run of a6ac196, unless a run is named.
 
 | Row | Best figure | Attempts recorded above |
 |---|---|---|
@@ -763,6 +766,30 @@ against each other: fifteen steps of at most 2.8 mV at ff_hot span 30 mV at ss_c
 at most 1.4 times between the corners, and on the redrawn core they grow about 1.33 times at the middle of the
 array and 1.36 times near its ends. The table widens its residual budget toward the specification's 1.5 mV to
 reach 30 mV, so it leaves up to 1.49 mV at ff_hot in the model, and `offset_trimmed` reads 1.22 mV at worst.
+
+## CI time of the redrawn core
+
+`.ci/run` on a clean clone of d76aadc, with an empty HOME and eight cores, ended SIGNOFF OPEN for
+`signoff/suiva_sar.toml` with only listed items and all four faults caught, but SIGNOFF FAIL for the drawn core's
+own configuration: its decision deck fed the new VREF pin from `{vref}`, which that configuration's corners did
+not define, so ngspice stopped. Its corners now give the 1.0 V reference. That run took 28.4 minutes and 189.2
+CPU-minutes (`time`: 187.3 user, 1.9 system), while other runs shared the machine for part of it. `.ci/run` on a
+clean clone of 4063995, alone on the machine, ended SIGNOFF OPEN with only listed items and all four faults
+caught, and SIGNOFF PASS for the drawn core, in 26.2 minutes of wall time and 185.7 CPU-minutes (`time`: 183.7
+user, 2.0 system), the unit tests (472 passed, 1 xfailed) taking 7.6 minutes beside the sign-off. That is over
+the 150 CPU-minutes aimed at; on a 2-core machine it comes to about 95 minutes, inside CI's 120.
+
+The benches' own processor times (the `ngspice CPU` line of each command bench, sign-off run of a6ac196) were
+53.9 minutes for the trim bench (63 runs, about 40 s a mismatch sample and 3.5 to 4 minutes a nominal run),
+46.8 minutes for the model bench (63 runs, about 45 s each), 37.6 minutes for dc_codes and 12.1 minutes for the
+pin bench. The trim and model benches each make their own search and bisections on every sample, because a
+bench gives figures under its own name only (a throw-away configuration whose bench printed another bench's
+figure gave that figure no value). A trim evaluation costs about 0.8 s of processor time, and half or more of
+each 983 ns cycle lies after the HA decision (505, 430 and 325 ns at ss_cold, tt and ff_hot). The bit weights and the LA fit added about 50 s to each
+nominal trim run, and the wider brackets of the larger steps one bisection step to the found code and to the
+pin bench. The changes of the benches that this CI carries (brackets from where the search ended, states
+measured once, a 2 ns window run in the model bench, one halving fewer on brackets of a power of two) took
+about 18 CPU-minutes off on the first drawn core.
 
 ## CI time with the model bench
 
