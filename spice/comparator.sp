@@ -32,13 +32,13 @@ XTMS TX MODEB THX VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 * small against the white part, so HA can halve the noise of LA
 XINP DP INP TAIL VDDA sg13_lv_pmos w=8u l=0.5u ng=4 as=2.04p ad=1.2p ps=13.36u pd=6.6u
 XINN DN INN TAIL VDDA sg13_lv_pmos w=8u l=0.5u ng=4 as=2.04p ad=1.2p ps=13.36u pd=6.6u
-* Di reset clears the HA load of about 270 fF well within the reset phase
+* Di reset clears the HA load of about 650 fF well within the reset phase
 XRSP DP CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XRSN DN CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * mode capacitors
-* About 120 fF a side, with the HA trim parts about seven times the LA Di load. Once the Di and
-* HA wiring was cut, a 28 fF pair left LA over HA energy at 0.47 and the HA noise at 0.60 of LA.
+* About 46 fF a side. With the Di and HA wiring cut, 28 fF left LA over HA energy at 0.47, and 120 fF
+* held it at 0.43 but added 25 units of fixed trim capacitance, so six HA parts per unit carry the rest.
 XCMP DP MP cap_cmim w=5.5u l=5.5u
 XCMN DN MN cap_cmim w=5.5u l=5.5u
 * switches at ground get full gate drive, a few kohm against 46 fF
@@ -59,8 +59,8 @@ XLIP XP DP VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd
 XLIN XN DN VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XKP LP RST VDDA VDDA sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XKN LN SET VDDA VDDA sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* HA adds a stronger keeper, which lifts the HA trip level about 90 mV, so the HA charge C x V_Di at
-* the decision grows enough to halve the noise. The short device keeps its gate load on LP small.
+* HA adds a stronger keeper, which lifts the HA trip level 30 to 50 mV, so the HA charge C x V_Di at
+* the decision grows toward half the noise. The short device keeps its gate load on LP small.
 XKHP LP RST KHP VDDA sg13_lv_pmos w=0.15u l=5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XKHN LN SET KHN VDDA sg13_lv_pmos w=0.15u l=5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XKSP KHP MODEB VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
