@@ -457,10 +457,10 @@ def main():
     print_parameters(parameters, workdir / "model.params")
     print(f"sine of {SINE_AMPLITUDE} V at {model.coherent_frequency(SINE_CYCLES, SINE_CONVERSIONS):.1f} Hz, "
           f"{SINE_CONVERSIONS} conversions", flush=True)
-    print(f"array steps against the ideal 512-unit array: gain error {model.gain_error_pct(parameters):+.4f} %",
-          flush=True)
+    gain_error = model.gain_error_pct(parameters)
+    print(f"array steps against the ideal 512-unit array: gain error {gain_error:+.4f} %", flush=True)
     print(f"trim_code = {code}")
-    print(f"gain_error_pct = {model.gain_error_pct(parameters):.4g}")
+    print(f"gain_error_pct = {gain_error:.4g}")
     print(f"ha_shift_mv = {(offsets[offset_key('ha', 0.029)] - offsets[offset_key('ha', 0.001)]) * 1e3:.4g}")
     print(f"noise_ha_mv = {parameters['noise_ha'] * 1e3:.4g}")
     print(f"noise_la_mv = {parameters['noise_la'] * 1e3:.4g}")
