@@ -43,7 +43,8 @@ on 2026-12-25: `signoff run signoff/suiva_sar.toml`, whose verdict was SIGNOFF O
 PASS (drc with zero errors, lvs matched, the drawn core's decision time at every corner). It took 26.2 minutes
 and 185.7 CPU-minutes on 8 cores. The table is written by `tools/results_table.py` from the run's
 `build/signoff/suiva_sar/spec/table.md`. Worst is the value nearest its limit, or over it, over every
-corner and mismatch sample that the row runs.
+corner and mismatch sample that the row runs. `offset_trimmed` runs the tester's search anew at each corner and
+sample.
 
 The Netlist column says what was simulated. The comparator is its drawn core, extracted with capacitance and
 its fingers merged, in every bench that holds it, the converter benches included. The sampling switches, the

@@ -59,12 +59,12 @@ is the kit's sg13g2_nor2b_1, and its enable is timed against CLK at its pins.
 
 ## Trimming the offset
 
-Trim each part once, at 27 °C. Hold SAMPLE high for more than one period to enter the tester state. The
-sampling switches then stay closed with every bottom plate at VREF, the comparator is in HA and evaluates once
-in every period, and CMP gives its decision. Drive both inputs to 1 mV and binary-search TRIM in five steps,
-from the majority of seven CMP decisions at each code: a majority of 1 means that the code is too low. Take
-the lowest code whose majority is 0, and apply it to TRIM for normal conversions. A normal frame follows when
-SAMPLE falls.
+Trim each part once, at 27 °C and at the VDDA at which it will work, because the trim's weight moves with
+VDDA. Hold SAMPLE high for more than one period to enter the tester state. The sampling switches then stay
+closed with every bottom plate at VREF, the comparator is in HA and evaluates once in every period, and CMP
+gives its decision. Drive both inputs to 1 mV and binary-search TRIM in five steps, from the majority of seven
+CMP decisions at each code: a majority of 1 means that the code is too low. Take the lowest code whose
+majority is 0, and apply it to TRIM for normal conversions. A normal frame follows when SAMPLE falls.
 
 In the tester state the logic moves the trim word half a step toward the next higher code, so the search ends
 on the code whose offset lies within half a step of zero. The offset steps between neighbouring codes are
@@ -73,13 +73,15 @@ gm/I, which follows the absolute temperature. The trim covers ±30.2 mV of untri
 the nominal circuit, ±35.4 mV at tt and ±40.8 mV at ff_hot, but only ±29.8 mV on the worst of the 20 mismatch
 samples at ss_cold, just short of the ±30 mV that the specification asks for (`signoff/pending`, row
 `trim_reach`). With +30 mV or −30 mV forced onto the input, the search leaves at most 0.97 mV (CI 4063995).
+Row `offset_trimmed` runs the search anew at each corner and mismatch sample, and leaves at most 1.22 mV
+(CI 4063995).
 
 ## Trim over temperature at the ends of the range
 
 The offset that a trim cancels scales with the absolute temperature, so a part trimmed at 27 °C near an end of
 the range drifts by about a tenth of its untrimmed offset over the range. A nominal part with −30 mV or +30 mV
-forced onto its input was trimmed at 27 °C by the tester's search, and its offset was measured again at 0 °C
-and 70 °C with the code kept (`make drift-ends` on the tree of d76aadc).
+forced onto its input was trimmed at tt, 1.2 V and 27 °C by the tester's search, and its offset was measured
+again at 0 °C and 70 °C with the code kept (`make drift-ends` on the tree of d76aadc).
 
 | Forced offset | Code found at 27 °C | Offset left at 27 °C | At 0 °C | At 70 °C |
 |---|---|---|---|---|
@@ -158,9 +160,9 @@ its first stage (`energy` bench, CI 4063995), so it draws 682 nW at 50 kS/s.
 
 ## Trimmed offset over temperature
 
-You trim each part once, at 27 °C. Each of 20 mismatch samples and the nominal circuit at tt and 1.2 V was
-trimmed at 27 °C by the tester's search on the extracted core, and its offset was measured again at 0 °C and
-70 °C with the code kept (`make drift` on the tree of commit 4063995).
+The table holds at 1.2 V only. Each of 20 mismatch samples and the nominal circuit at tt and 1.2 V was trimmed
+at 27 °C by the tester's search on the extracted core, and its offset was measured again at 0 °C and 70 °C
+with the code kept (`make drift` on the tree of commit 4063995).
 
 | Temperature | Worst offset over the 21 runs | Nominal circuit |
 |---|---|---|
@@ -170,6 +172,8 @@ trimmed at 27 °C by the tester's search on the extracted core, and its offset w
 
 At 70 °C one sample keeps 1.53 mV, just over the 1.5 mV to which the trimmed offset is held at each corner.
 If that matters in your system, trim at the temperature of use.
+
+A part trimmed at 1.2 V and 27 °C can exceed 1.5 mV at 1.08 V and 0 °C: that case fails.
 
 ## Linearity and spectrum
 
