@@ -73,8 +73,7 @@ gm/I, which follows the absolute temperature. The trim covers ±30.2 mV of untri
 the nominal circuit, ±35.4 mV at tt and ±40.8 mV at ff_hot, but only ±29.8 mV on the worst of the 20 mismatch
 samples at ss_cold, just short of the ±30 mV that the specification asks for (`signoff/pending`, row
 `trim_reach`). With +30 mV or −30 mV forced onto the input, the search leaves at most 0.97 mV (CI 4063995).
-Row `offset_trimmed` runs the search anew at each corner and mismatch sample, and leaves at most 1.22 mV
-(CI 4063995).
+Row `offset_trimmed` runs the search anew at each corner and mismatch sample.
 
 ## Trim over temperature at the ends of the range
 
